@@ -16,7 +16,8 @@ Q2_COUNT = 32
 
 core = Leaf("banba_core", "Banba current-mode bandgap core",
             [("VDD", "inout"), ("VSS", "inout"), ("VG", "in"),
-             ("VA", "out"), ("VB", "out"), ("VA_TAP", "out"), ("VB_TAP", "out")])
+             ("VA", "out"), ("VB", "out"), ("VA_TAP", "out"), ("VB_TAP", "out"),
+             ("VQ2", "out")])
 
 # matched branch PMOS
 core.mos("MP1", "pmos", "VA", "VG", "VDD", "VDD", w=96, l=10, ng=96, note="96 trim units, same W/L as p3")
@@ -26,12 +27,12 @@ core.mos("MP2", "pmos", "VB", "VG", "VDD", "VDD", w=96, l=10, ng=96, note="96 tr
 for index in range(Q1_COUNT):
     core.npn(f"Q1_{index}", "VA", "VA", "VSS", "VSS", note="Q1, one of four" if index == 0 else "")
 for index in range(Q2_COUNT):
-    core.npn(f"Q2_{index}", "NQ2", "NQ2", "VSS", "VSS", note="Q2, one of 32" if index == 0 else "")
+    core.npn(f"Q2_{index}", "VQ2", "VQ2", "VSS", "VSS", note="Q2, one of 32" if index == 0 else "")
 
 # PTAT resistor
 for index in range(R3_UNITS):
     top = "VB" if index == 0 else f"NR3_{index}"
-    bottom = "NQ2" if index == R3_UNITS - 1 else f"NR3_{index + 1}"
+    bottom = "VQ2" if index == R3_UNITS - 1 else f"NR3_{index + 1}"
     core.resistor(f"R3_{index}", top, bottom, "VSS", UNIT_W, UNIT_L,
                   note="R3 sets the PTAT term" if index == 0 else "")
 

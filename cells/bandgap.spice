@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 
 .subckt bandgap VDD VSS VG AMP_OUT
-xcore  VDD VSS VG VA VB VA_TAP VB_TAP banba_core
+xcore  VDD VSS VG VA VB VA_TAP VB_TAP VQ2 banba_core
 xamp   VDD VSS VB_TAP VA_TAP AMP_OUT  error_amp
 xstart VDD VSS VG                     startup
 .ends
