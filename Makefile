@@ -6,16 +6,17 @@ LEAVES   := banba_core error_amp startup trim_array dist_mirror
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 NETLISTS := $(LEAVES:%=build/%.spice)
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist schematics test function signoff clean
+.PHONY: all netlist schematics layout test function signoff clean
 
-all: netlist
+all: netlist layout
 
 # ------------------------------------------------------------------
 # Leaf netlists from the committed schematics
 # ------------------------------------------------------------------
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/bandgap.spice
 
 # xschem exits without a netlist where HOME has no .xschem folder
 build/%.spice: cells/%.sch cells/%.sym
@@ -24,9 +25,28 @@ build/%.spice: cells/%.sch cells/%.sym
 	    -o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# drawn core's schematic: its three leaves and the level above
+build/bandgap.spice: build/banba_core.spice build/error_amp.spice build/startup.spice cells/bandgap.spice
+	cat $^ > $@
+
 # schematics are typed out by the block scripts
 schematics:
 	for leaf in $(LEAVES); do $(PYTHON) cells/$$leaf.py || exit 1; done
+
+# ------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------
+
+layout: build/layout/bandgap.gds
+
+build/layout/bandgap.gds: layout/bandgap.tcl layout/resistor_layers.py
+	@command -v magic >/dev/null || { echo "magic is not installed"; exit 1; }
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bandgap.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (the kit's KLayout Python) is not set"; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py $@
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,381 @@
+# ------------------------------------------------------------------
+# bandgap.tcl   drawn core: Banba core, error amplifier, start-up
+# ------------------------------------------------------------------
+
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load bandgap -silent
+
+# ------------------------------------------------------------------
+# Drawing helpers, all coordinates in um
+# ------------------------------------------------------------------
+
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
+        [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# horizontal and vertical wires of a given width
+proc hwire {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# single cuts; the landing pads are 0.5 um along the wire so that they
+# meet the minimum metal area
+proc via1 {x y {along h}} {
+    lassign [expr {$along eq "h" ? {0.25 0.15} : {0.15 0.25}}] dx dy
+    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc via2 {x y {along h}} {
+    lassign [expr {$along eq "h" ? {0.25 0.15} : {0.15 0.25}}] dx dy
+    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect metal3 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# one kit device drawn once by its generator; returns the cell name
+proc device {kind args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$kind scratch {*}$args
+    select cell scratch
+    set name [instance list celldef]
+    delete
+    return $name
+}
+
+# instance with its origin at (x, y)
+proc put {cell x y} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    getcell $cell child 0 0
+}
+
+proc pin {name layer x y} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name c $layer
+}
+
+# ------------------------------------------------------------------
+# Diode array: 8 x 8 npn13G2, Q1 the centre 2 x 2, dummy ring
+# ------------------------------------------------------------------
+
+set npn_x0   82.05
+set npn_y0   3.4
+set npn_dx   6.7
+set npn_dy   7.11
+
+proc npn_role {i j} {
+    if {$i == 0 || $i == 7 || $j == 0 || $j == 7} { return dummy }
+    if {$i >= 3 && $i <= 4 && $j >= 3 && $j <= 4} { return q1 }
+    return q2
+}
+
+for {set i 0} {$i < 8} {incr i} {
+    for {set j 0} {$j < 8} {incr j} {
+        set x [expr {$npn_x0 + $i * $npn_dx}]
+        set y [expr {$npn_y0 + $j * $npn_dy}]
+        put npn13G2 $x $y
+
+        # ring contacts, so each ring is a substrate tie
+        rect psc [expr {$x - 3.05}] [expr {$y - 2.93}] [expr {$x - 2.75}] [expr {$y + 3.38}]
+        rect psc [expr {$x + 2.75}] [expr {$y - 2.93}] [expr {$x + 3.05}] [expr {$y + 3.38}]
+        rect psc [expr {$x - 2.3}] [expr {$y - 3.03}] [expr {$x + 2.3}] [expr {$y - 2.73}]
+        rect psc [expr {$x - 2.3}] [expr {$y + 3.18}] [expr {$x + 2.3}] [expr {$y + 3.48}]
+
+        # collector to base, on the side of the column's node line
+        set role [npn_role $i $j]
+        set side [expr {$role eq "q1" ? -1 : 1}]
+        set xs [expr {$x + $side * 1.3}]
+        rect metal1 [expr {$x + $side * 0.9}] [expr {$y + 1.0}] [expr {$xs + $side * 0.15}] [expr {$y + 1.3}]
+        rect metal1 [expr {$x + $side * 0.9}] [expr {$y - 1.25}] [expr {$xs + $side * 0.15}] [expr {$y - 1.01}]
+        vwire metal1 $xs [expr {$y - 1.25}] [expr {$y + 1.26}] 0.3
+        via1 $xs [expr {$y + 1.15}]
+        if {$role eq "dummy"} {
+            # dummy collector and base on the emitter rail
+            vwire metal2 $xs [expr {$y + 0.5}] [expr {$y + 1.3}] 0.3
+        } else {
+            via2 $xs [expr {$y + 1.15}]
+        }
+    }
+
+    # emitter rail of the row, VSS
+    set y [expr {$npn_y0 + $i * $npn_dy}]
+    rect metal2 [expr {$npn_x0 - 3.35}] [expr {$y - 0.77}] [expr {$npn_x0 + 7 * $npn_dx + 3.35}] [expr {$y + 0.785}]
+}
+
+# metal1 mesh over the tie rings, one via to each emitter rail
+for {set i 0} {$i <= 8} {incr i} {
+    set xc [expr {$npn_x0 + ($i - 0.5) * $npn_dx}]
+    vwire metal1 $xc [expr {$npn_y0 - 3.13}] [expr {$npn_y0 + 7 * $npn_dy + 3.58}] 0.9
+    for {set j 0} {$j < 8} {incr j} {
+        via1 $xc [expr {$npn_y0 + $j * $npn_dy}]
+    }
+}
+for {set j 0} {$j < 8} {incr j} {
+    set y [expr {$npn_y0 + $j * $npn_dy}]
+    rect metal1 [expr {$npn_x0 - 3.15}] [expr {$y - 3.13}] [expr {$npn_x0 + 7 * $npn_dx + 3.15}] [expr {$y - 2.63}]
+    rect metal1 [expr {$npn_x0 - 3.15}] [expr {$y + 3.08}] [expr {$npn_x0 + 7 * $npn_dx + 3.15}] [expr {$y + 3.58}]
+}
+
+# node lines: VQ2 on the right of each column, VA on the left of the centre two
+set npn_top [expr {$npn_y0 + 7 * $npn_dy + 3.78}]
+for {set i 1} {$i < 7} {incr i} {
+    set x [expr {$npn_x0 + $i * $npn_dx}]
+    vwire metal3 [expr {$x + 1.3}] [expr {$npn_y0 + $npn_dy}] [expr {$npn_top + 1.0}] 0.3
+}
+set va_low -0.8
+foreach i {3 4} {
+    set x [expr {$npn_x0 + $i * $npn_dx}]
+    vwire metal3 [expr {$x - 1.3}] [expr {$va_low - 0.25}] [expr {$npn_y0 + 4 * $npn_dy + 1.4}] 0.3
+}
+
+# ------------------------------------------------------------------
+# Resistor row: 70 rppd units, R1 and R2 interleaved, R3 in the centre
+# ------------------------------------------------------------------
+
+# Columns 1 to 32 hold R1 (odd) and R2 (even), 33 to 36 hold R3, and 37 to 68
+# mirror the left half. Columns 0 and 69 are dummies on VSS.
+set res_x0    2.0
+set res_dx    3.0
+set res_y     83.0
+set res_pad   17.74
+set r1_track  18.8
+set r2_track  19.8
+
+set rppd [device rppd w 2 l 35 bar 0 guard 0]
+for {set c 0} {$c < 70} {incr c} {
+    put $rppd [expr {$res_x0 + $c * $res_dx}] $res_y
+}
+
+proc res_x {c} { return [expr {$::res_x0 + $c * $::res_dx}] }
+
+# pad of column c at the top (1) or bottom (-1) end
+proc res_pad_y {c side} { return [expr {$::res_y + $side * $::res_pad}] }
+
+set r1_columns {}
+for {set c 1} {$c <= 31} {incr c 2} { lappend r1_columns $c }
+for {set c 38} {$c <= 68} {incr c 2} { lappend r1_columns $c }
+set r2_columns {}
+for {set c 67} {$c >= 37} {incr c -2} { lappend r2_columns $c }
+for {set c 32} {$c >= 2} {incr c -2} { lappend r2_columns $c }
+
+# R1 links on Metal2, R2 links on Metal3, each on its own track beyond the
+# pads, so that a link can pass over the other resistor's pads. Link k joins
+# unit k to unit k+1 at the bottom when k is even, at the top when odd.
+proc r1_link {c1 c2 side} {
+    set pad [res_pad_y $c1 $side]
+    set track [expr {$::res_y + $side * $::r1_track}]
+    vwire metal2 [res_x $c1] $pad $track 0.5
+    vwire metal2 [res_x $c2] $pad $track 0.5
+    hwire metal2 [expr {min([res_x $c1], [res_x $c2]) - 0.25}] [expr {max([res_x $c1], [res_x $c2]) + 0.25}] $track 0.4
+}
+proc r2_link {c1 c2 side} {
+    set pad [res_pad_y $c1 $side]
+    set track [expr {$::res_y + $side * $::r2_track}]
+    foreach c [list $c1 $c2] {
+        via2 [res_x $c] $pad v
+        vwire metal3 [res_x $c] $pad $track 0.5
+    }
+    hwire metal3 [expr {min([res_x $c1], [res_x $c2]) - 0.25}] [expr {max([res_x $c1], [res_x $c2]) + 0.25}] $track 0.4
+}
+for {set k 0} {$k < 31} {incr k} {
+    set side [expr {$k % 2 == 0 ? -1 : 1}]
+    r1_link [lindex $r1_columns $k] [lindex $r1_columns [expr {$k + 1}]] $side
+    r2_link [lindex $r2_columns $k] [lindex $r2_columns [expr {$k + 1}]] $side
+}
+
+# R3 links on Metal1 between neighbouring pads
+foreach {c side} {33 1 34 -1 35 1} {
+    hwire metal1 [res_x $c] [res_x [expr {$c + 1}]] [res_pad_y $c $side] 0.29
+}
+
+# dummies shorted and tied to the VSS ends of R2 (column 2) and R1 (column 68)
+foreach c {0 69} {
+    vwire metal1 [res_x $c] [res_pad_y $c -1] [res_pad_y $c 1] 0.6
+}
+r2_link 0 2 1
+r1_link 69 68 1
+
+# ------------------------------------------------------------------
+# p1 and p2: 192 unit fingers in 12 rows, ABBA columns, dummy columns
+# ------------------------------------------------------------------
+
+# Every row holds the same column pattern, A B B A repeated, so each column's
+# drain line carries one net and both devices share one centroid in x and y.
+set pmos_x0    3.5
+set pmos_dx    12.0
+set pmos_y0    130.0
+set pmos_dy    2.0
+set pmos_rows  12
+set pmos_unit  [device sg13_lv_pmos w 1 l 10 nf 1 guard 0]
+
+proc pmos_role {k} {
+    if {$k == 0 || $k == 17} { return dummy }
+    return [lindex {A B B A} [expr {($k - 1) % 4}]]
+}
+
+set pmos_top     [expr {$pmos_y0 + ($pmos_rows - 1) * $pmos_dy}]
+set pmos_left    [expr {$pmos_x0 - 7.0}]
+set pmos_right   [expr {$pmos_x0 + 17 * $pmos_dx + 7.0}]
+set tie_bottom   [expr {$pmos_y0 - 2.2}]
+set tie_top      [expr {$pmos_top + 2.2}]
+
+# bus rows under the array
+set bus_vdd      126.0
+set bus_vg       125.0
+set bus_va       124.0
+set bus_vb       123.0
+
+for {set k 0} {$k < 18} {incr k} {
+    set x [expr {$pmos_x0 + $k * $pmos_dx}]
+    for {set r 0} {$r < $pmos_rows} {incr r} {
+        set y [expr {$pmos_y0 + $r * $pmos_dy}]
+        put $pmos_unit $x $y
+        via2 [expr {$x - 5.19}] $y v
+        via2 [expr {$x + 5.19}] $y v
+        via2 $x [expr {$y + 0.72}]
+        via2 $x [expr {$y - 0.72}]
+    }
+
+    # drain, gate and source lines down to their buses
+    set role [pmos_role $k]
+    set drain_bus [dict get {A 124.0 B 123.0 dummy 126.0} $role]
+    set gate_bus  [expr {$role eq "dummy" ? $bus_vdd : $bus_vg}]
+    foreach {dx bus} [list -5.19 $drain_bus 0 $gate_bus 5.19 $bus_vdd] {
+        vwire metal3 [expr {$x + $dx}] [expr {$bus - 0.25}] [expr {$pmos_top + 1.0}] 0.3
+        via2 [expr {$x + $dx}] $bus
+    }
+    # sources and dummies to the well tie ring
+    via1 [expr {$x + 5.19}] $tie_top
+    via2 [expr {$x + 5.19}] $tie_top
+    if {$role eq "dummy"} {
+        foreach dx {-5.19 0} {
+            vwire metal3 [expr {$x + $dx}] $pmos_top $tie_top 0.3
+            via1 [expr {$x + $dx}] $tie_top
+            via2 [expr {$x + $dx}] $tie_top
+        }
+    }
+    vwire metal3 [expr {$x + 5.19}] $pmos_top $tie_top 0.3
+}
+
+# n-well with its tie ring
+proc ntap_strip {x1 y1 x2 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    set inset 0.15
+    rect nsc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+ntap_strip $pmos_left [expr {$tie_bottom - 0.3}] $pmos_right [expr {$tie_bottom + 0.3}]
+ntap_strip $pmos_left [expr {$tie_top - 0.3}] $pmos_right [expr {$tie_top + 0.3}]
+ntap_strip $pmos_left [expr {$tie_bottom + 0.3}] [expr {$pmos_left + 0.6}] [expr {$tie_top - 0.3}]
+ntap_strip [expr {$pmos_right - 0.6}] [expr {$tie_bottom + 0.3}] $pmos_right [expr {$tie_top - 0.3}]
+rect nwell [expr {$pmos_left - 0.4}] [expr {$tie_bottom - 0.7}] [expr {$pmos_right + 0.4}] [expr {$tie_top + 0.7}]
+
+# buses
+foreach bus [list $bus_vdd $bus_vg $bus_va $bus_vb] {
+    hwire metal2 [expr {$pmos_x0 - 5.5}] [expr {$pmos_x0 + 17 * $pmos_dx + 5.5}] $bus 0.4
+}
+
+# ------------------------------------------------------------------
+# Core nets between the blocks
+# ------------------------------------------------------------------
+
+set trunk_left   -1.5
+set trunk_right  212.5
+set bus_vq2      57.8
+set bus_vb_low   60.0
+set bus_vss      106.0
+
+# VA: R1 start, drains of A, down the left trunk to Q1
+# The stub stays on Metal2 past the R2 track, where the dummy link runs.
+set va_jog [expr {$res_y + $r2_track + 0.7}]
+vwire metal2 [res_x 1] [res_pad_y 1 1] $va_jog 0.5
+via2 [res_x 1] $va_jog v
+vwire metal3 [res_x 1] $va_jog $bus_va 0.5
+via2 [res_x 1] $bus_va
+vwire metal3 $trunk_left $va_low $bus_va 0.3
+via2 $trunk_left $bus_va
+via2 $trunk_left $va_low
+hwire metal2 [expr {$trunk_left - 0.25}] [expr {$npn_x0 + 4 * $npn_dx - 1.05}] $va_low 0.4
+foreach i {3 4} {
+    via2 [expr {$npn_x0 + $i * $npn_dx - 1.3}] $va_low
+}
+
+# VB: R2 start, drains of B, down the right trunk to R3
+via2 [res_x 67] [res_pad_y 67 1] v
+vwire metal3 [res_x 67] [res_pad_y 67 1] $bus_vb 0.5
+via2 [res_x 67] $bus_vb
+vwire metal3 $trunk_right $bus_vb_low $bus_vb 0.3
+via2 $trunk_right $bus_vb
+via2 $trunk_right $bus_vb_low
+hwire metal2 [expr {[res_x 33] - 0.25}] [expr {$trunk_right + 0.25}] $bus_vb_low 0.4
+via2 [res_x 33] [res_pad_y 33 -1] v
+vwire metal3 [res_x 33] $bus_vb_low [res_pad_y 33 -1] 0.5
+via2 [res_x 33] $bus_vb_low
+
+# VQ2: R3 end to the Q2 lines
+via2 [res_x 36] [res_pad_y 36 -1] v
+vwire metal3 [res_x 36] $bus_vq2 [res_pad_y 36 -1] 0.5
+hwire metal2 [expr {$npn_x0 + $npn_dx + 1.05}] [expr {$npn_x0 + 6 * $npn_dx + 1.55}] $bus_vq2 0.4
+via2 [res_x 36] $bus_vq2
+for {set i 1} {$i < 7} {incr i} {
+    via2 [expr {$npn_x0 + $i * $npn_dx + 1.3}] $bus_vq2
+}
+
+# VSS: ends of R1 and R2 to the channel rail
+vwire metal3 [res_x 2] [expr {$res_y + $r2_track}] $bus_vss 0.5
+via2 [res_x 2] $bus_vss
+vwire metal2 [res_x 68] [expr {$res_y + $r1_track}] $bus_vss 0.5
+hwire metal2 [expr {[res_x 2] - 0.25}] [expr {[res_x 68] + 0.25}] $bus_vss 0.4
+
+# ------------------------------------------------------------------
+# Substrate ring, VSS
+# ------------------------------------------------------------------
+
+set ring_left    -5.1
+set ring_right   216.1
+set ring_bottom  -3.0
+set ring_top     156.1
+
+proc ptap_strip {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    set inset 0.15
+    rect psc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+ptap_strip $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.6}]
+ptap_strip $ring_left [expr {$ring_top - 0.6}] $ring_right $ring_top
+ptap_strip $ring_left [expr {$ring_bottom + 0.6}] [expr {$ring_left + 0.6}] [expr {$ring_top - 0.6}]
+ptap_strip [expr {$ring_right - 0.6}] [expr {$ring_bottom + 0.6}] $ring_right [expr {$ring_top - 0.6}]
+
+# channel rail and diode mesh to the ring
+hwire metal2 [expr {$ring_left + 0.3}] [expr {[res_x 2] + 0.25}] $bus_vss 0.4
+hwire metal2 [expr {[res_x 68] - 0.25}] [expr {$ring_right - 0.3}] $bus_vss 0.4
+via1 [expr {$ring_left + 0.3}] $bus_vss v
+via1 [expr {$ring_right - 0.3}] $bus_vss v
+for {set i 0} {$i <= 8} {incr i} {
+    set xc [expr {$npn_x0 + ($i - 0.5) * $npn_dx}]
+    vwire metal1 $xc [expr {$ring_bottom + 0.3}] [expr {$npn_y0 - 3.13}] 0.9
+}
+
+# ------------------------------------------------------------------
+# Ports and probed nets, labelled in the top cell
+# ------------------------------------------------------------------
+
+pin VDD     metal1 [expr {$pmos_x0 + 8.5 * $pmos_dx}] $tie_top
+pin VSS     metal1 [expr {$pmos_x0 + 8.5 * $pmos_dx}] [expr {$ring_bottom + 0.3}]
+pin VG      metal2 [expr {$pmos_x0 + 8.5 * $pmos_dx}] $bus_vg
+pin VA      metal2 [expr {$pmos_x0 + 8.5 * $pmos_dx}] $bus_va
+pin VB      metal2 [expr {$pmos_x0 + 8.5 * $pmos_dx}] $bus_vb
+pin VQ2     metal2 [expr {$npn_x0 + 3.5 * $npn_dx}] $bus_vq2
+
+select top cell
+gds write bandgap.gds
+quit -noprompt
