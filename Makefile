@@ -8,7 +8,7 @@ PYTHON   ?= python3
 NETLISTS := $(LEAVES:%=build/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist schematics layout test function signoff clean
+.PHONY: all netlist schematics layout plot rules test function signoff clean
 
 all: netlist layout
 
@@ -52,13 +52,33 @@ build/layout/bandgap.gds: layout/bandgap.tcl layout/resistor_layers.py
 # Tests and sign-off
 # ------------------------------------------------------------------
 
-test: netlist
-	$(PYTHON) -m pytest -q tests
+# the tests run in a venv of their own, made from requirements.txt
+VENV := build/venv
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# picture of the drawn core for the documents
+plot: build/layout/bandgap.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (the kit's KLayout Python) is not set"; exit 1; }
+	$(PYTHON_EXE) layout/plot.py $< doc/bandgap_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# own measurement of LU.b and the wide-metal rules on the drawn core
+rules: build/layout/bandgap.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (the kit's KLayout Python) is not set"; exit 1; }
+	$(PYTHON_EXE) layout/rules.py $<
+
+test: netlist layout $(VENV)/done
+	$(VENV)/bin/python -m pytest -q tests
+	$(MAKE) rules
 
 function: netlist
 	signoff sim signoff/bidtrim.toml function --corner tt
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/bandgap.toml
 	signoff run signoff/bidtrim.toml
 
 clean:

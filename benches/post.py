@@ -30,22 +30,49 @@ def trim(log):
     }
 
 
+def single(log, tag):
+    return series(read_points(log, tag), 1, tag)[0]
+
+
 def outputs(log):
     currents = lanes(log, "output_point")
-    return {"spread_pct": figures.spread_pct(currents), "mean_ua": sum(currents) / len(currents)}
+    return {
+        "spread_pct": figures.spread_pct(currents),
+        "mean_ua": sum(currents) / len(currents),
+        "tap_offset_mv": single(log, "output_offset"),
+    }
 
 
 def line(log):
     return {"shift_pct": figures.shift_pct(lanes(log, "line_low"), lanes(log, "line_least"), lanes(log, "line_most"))}
 
 
+def run_end():
+    """The end of the temperature range that the run is at, as signoff gives it."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise FigureError("SIGNOFF_TEMP unset")
+    try:
+        temperature = round(float(text))
+    except ValueError:
+        raise FigureError(f"unparsed SIGNOFF_TEMP {text!r}") from None
+    ends = {-20: "cold", 100: "hot"}
+    if temperature not in ends:
+        raise FigureError(f"the start-up bench solves -20 and 100 C only, not {text}")
+    return ends[temperature]
+
+
 def startup(log):
+    end = run_end()
     settled = lanes(log, "startup_settled")
-    regulated = lanes(log, "startup_regulated")
+    regulated = lanes(log, f"startup_regulated_{end}")
     return {
         "error_pct": max(figures.error_pct(value, reference) for value, reference in zip(settled, regulated)),
         "final_ua": min(settled),
-        "loop_error_mv": abs(series(read_points(log, "startup_loop"), 1, "startup_loop")[0]),
+        "loop_error_mv": abs(single(log, "startup_inputs_settled")),
+        "loop_shift_mv": figures.tap_shift_mv(single(log, "startup_inputs_settled"),
+                                              single(log, f"startup_inputs_regulated_{end}")),
+        "peak_ratio": figures.peak_ratio(lanes(log, "startup_peak"), regulated),
     }
 
 

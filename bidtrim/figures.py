@@ -71,6 +71,28 @@ def shift_pct(reference, least, most):
 
 
 # ------------------------------------------------------------------
+# Op-amp inputs and power-up
+# ------------------------------------------------------------------
+
+def tap_shift_mv(settled_mv, regulated_mv):
+    """Distance of the op-amp input difference at the end of a transient from the
+    same sample's regulated one, in mV."""
+    settled, regulated = _values([settled_mv, regulated_mv], "settled and regulated input differences")
+    return float(abs(settled - regulated))
+
+
+def peak_ratio(peaks_ua, regulated_ua):
+    """Largest ratio of an output's peak to its own regulated current."""
+    regulated = _values(regulated_ua, "regulated currents")
+    peaks = _values(peaks_ua, "peak currents", count=regulated.size)
+    if np.any(regulated <= 0):
+        raise FigureError("regulated currents: a current is not positive")
+    if np.any(peaks < 0):
+        raise FigureError("peak currents: a peak is negative")
+    return float(np.max(peaks / regulated))
+
+
+# ------------------------------------------------------------------
 # Trim characteristic, one current for each code
 # ------------------------------------------------------------------
 

@@ -64,7 +64,10 @@ amp.mos("M7", "nmos", "OUT", "NB", "VSS", "VSS", w=60, l=4, ng=30, note="30 bias
 # ------------------------------------------------------------------
 
 amp.resistor("RZ", "D1", "NZ", "VSS", 1, 190, note="50 kOhm, zero near VG pole")
-amp.mim("CC", "NZ", "OUT", 57.5, 57.5, note="5 pF, crossover near 100 kHz")
+# The kit's MIM is at most 30 um on a side, so CC is four equal plates.
+for index in range(4):
+    amp.mim(f"CC_{index}", "NZ", "OUT", 28.75, 28.75,
+            note="4 x 1.25 pF, crossover near 100 kHz" if index == 0 else "")
 
 if __name__ == "__main__":
     amp.write("cells", "cells/error_amp.py")

@@ -98,3 +98,58 @@ The fix leaves an overshoot at -20 C: the core starts while VDD is still near
 0.65 to 0.75 V, and the lane current peaks at 31 to 74 uA for a few us before
 it settles. No limit covers it; it is noted for the next revision of the
 start-up, which may hold off until the supply is higher.
+
+10. Low-offset input stage lost the operating point at slow_cold
+-----------------------------------------------------------------
+
+The rhigh source resistors of the pair set the op-amp offset: 2.0 mV sigma at
+the taps over 30 mismatch samples at tt (outputs bench). An input stage
+without them was tried: the pair undegenerated in weak inversion at a 0.2 uA
+tail (one bias unit), M1 and M2 of W = 50 um and L = 5 um, M3 and M4 of
+W = 24 um and L = 20 um. It gave 0.40 mV sigma and an untrimmed spread of
+1.29% (outputs bench, 30 samples, tt), 69 to 70 degrees of phase margin at
+95, 70 and 130 kHz (loop bench, three corners), and 0.101 to 0.103% noise.
+At slow_cold, 4 of 30 operating points of the outputs bench failed direct
+Newton, gmin stepping and source stepping, and the transient operating point
+that follows ended near 58 uA with 156 mV across the taps. The trimmed bench
+read 59% at slow_cold, -20 C and 1.20 V. With the zero-state lift (M8)
+removed the same samples converged by gmin stepping, so the strong lift
+against a 0.2 uA first stage is the likely cause, but the macro then did not
+start. The stage was not kept. The cause of the failed operating points is
+not settled.
+
+11. Power-up overshoot at -20 C
+-------------------------------
+
+The lane current peaks at 2.3 to 3.2 times its regulated value on the 10 us
+ramp at -20 C (startup bench, three corners) and is within 1% of it at
+100 C. The core starts near 0.65 V of supply, while p1 and p2 are still in
+triode. The loop then pulls VG low to regulate them, and p3, whose drain sits
+at about 0.41 V, carries several times the branch current. After that the
+first stage must slew D1 down through CC on a tail from an rhigh bias that
+falls with the supply, and the start-up can hold MK on while its copy MC is
+in triode. Three changes were simulated with the low-offset
+input stage of entry 10 (design-time transients, decks not kept):
+
+* the input stage alone: up to 5.0 times (fast_hot, -20 C, 1.08 V)
+* the start-up without MU, so that S releases on a few nA in QS: up to 4.1
+  times
+* the lift switching D1 to OUT instead of to VDD, so that CC keeps its final
+  voltage: at most 1.035 times, but the start-up missed 1% at slow_cold and
+  1.08 V (14.5% at -20 C, 1.15% at 100 C), and operating points failed
+  because that lift holds a second solution near a tenth of the current
+
+None was kept. The overshoot stands, and the row startup_overshoot is
+missed.
+
+12. Start-up check against the regulated operating point
+--------------------------------------------------------
+
+Judging the start-up by the distance of the final op-amp input difference
+from the same sample's regulated operating point cancels the offset, but it
+does not catch a start-up that never lets go. With MK's gate on VDD the
+regulated operating point holds the same pull-down, and both differences
+read 5.6 to 6.2 mV (startup bench, tt, patched copy), so their distance was
+below 0.1 uV. The row startup_regulated keeps the absolute difference, which
+catches that fault. The distance is printed as loop_shift_mv for the mismatch
+records.

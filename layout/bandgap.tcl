@@ -103,11 +103,11 @@ for {set i 0} {$i < 8} {incr i} {
         } else {
             via2 $xs [expr {$y + 1.15}]
         }
-    }
 
-    # emitter rail of the row, VSS
-    set y [expr {$npn_y0 + $i * $npn_dy}]
-    rect metal2 [expr {$npn_x0 - 3.35}] [expr {$y - 0.77}] [expr {$npn_x0 + 7 * $npn_dx + 3.35}] [expr {$y + 0.785}]
+        # emitter to VSS: a rail piece across the cell, tied to the mesh at
+        # both cell edges
+        rect metal2 [expr {$x - 3.35}] [expr {$y - 0.77}] [expr {$x + 3.35}] [expr {$y + 0.785}]
+    }
 }
 
 # metal1 mesh over the tie rings, one via to each emitter rail

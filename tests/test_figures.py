@@ -60,6 +60,53 @@ def test_shift_refuses_a_reference_outside_the_sweep():
 
 
 # ------------------------------------------------------------------
+# Op-amp inputs and power-up
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("settled, regulated", [(0.45, 0.15), (0.15, 0.45), (-0.15, 0.15)])
+def test_tap_shift_is_the_distance_from_the_regulated_difference(settled, regulated):
+    assert figures.tap_shift_mv(settled, regulated) == pytest.approx(0.3)
+
+
+def test_tap_shift_of_a_stuck_start_up():
+    # a sample with 1.2 mV of offset that ends 40 mV off its regulated point
+    assert figures.tap_shift_mv(-38.8, 1.2) == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("settled, regulated", [(float("nan"), 0.1), (0.1, "garbled"), (None, 0.1)])
+def test_tap_shift_refuses_a_bad_reading(settled, regulated):
+    with pytest.raises(FigureError):
+        figures.tap_shift_mv(settled, regulated)
+
+
+def test_peak_ratio_known_answer():
+    # lane 1 peaks at 30 uA against its own 20 uA, lane 0 at 1.2 times
+    assert figures.peak_ratio([24.0, 30.0], [20.0, 20.0]) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("peaks, regulated", [([22.0, 36.0], [20.0, 18.0]), ([36.0, 22.0], [18.0, 20.0])])
+def test_peak_ratio_picks_the_worst_lane_in_any_order(peaks, regulated):
+    assert figures.peak_ratio(peaks, regulated) == pytest.approx(2.0)
+
+
+def test_peak_ratio_uses_each_lane_own_reference():
+    # 21 uA is the worst peak but only 1.05 of its lane; 19 uA is 1.9 of its 10 uA
+    assert figures.peak_ratio([21.0, 19.0], [20.0, 10.0]) == pytest.approx(1.9)
+
+
+@pytest.mark.parametrize("peaks, regulated", [
+    ([20.0], [20.0, 20.0]),
+    ([20.0, 20.0], [20.0, 0.0]),
+    ([20.0, -1.0], [20.0, 20.0]),
+    ([20.0, float("inf")], [20.0, 20.0]),
+    ([], []),
+])
+def test_peak_ratio_refuses_bad_input(peaks, regulated):
+    with pytest.raises(FigureError):
+        figures.peak_ratio(peaks, regulated)
+
+
+# ------------------------------------------------------------------
 # Trim characteristic
 # ------------------------------------------------------------------
 

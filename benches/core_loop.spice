@@ -1,0 +1,58 @@
+* core_loop.spice   phase margin of the drawn bandgap alone
+
+* ------------------------------------------------------------------
+* Supply, core and its VG load as in the macro
+* ------------------------------------------------------------------
+
+.include ../build/trim_array.spice
+
+vdd    vdd    0  {vdd}
+
+xbg    VDD 0 VG AMP_OUT bandgap
+xtrim  VDD 0 VG TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF trim_array
+xdiode IREF IREF 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* code 32
+rtrim5 TRIM5  vdd  1k
+rtrim4 TRIM4  0    1k
+rtrim3 TRIM3  0    1k
+rtrim2 TRIM2  0    1k
+rtrim1 TRIM1  0    1k
+rtrim0 TRIM0  0    1k
+
+* ------------------------------------------------------------------
+* Loop probe between AMP_OUT and VG
+* ------------------------------------------------------------------
+
+vprobe VG      AMP_OUT  dc 0 ac 0
+iprobe 0       AMP_OUT  dc 0 ac 0
+
+* The start-up only leaves the zero state in a transient, so the operating
+* point is steered onto the running branch instead.
+.nodeset v(VG)={vdd-0.5} v(AMP_OUT)={vdd-0.5}
++ v(xbg.VA)=0.64 v(xbg.VB)=0.64 v(xbg.VA_TAP)=0.52 v(xbg.VB_TAP)=0.52
+
+.control
+op
+let offmv = 1000*(v(xbg.VA) - v(xbg.VB))
+echo va_minus_vb_mv = $&offmv
+
+* voltage injection
+alter vprobe ac = 1
+alter iprobe ac = 0
+ac dec 40 0.01 100meg
+set voltplot = $curplot
+
+* current injection
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 0.01 100meg
+
+* Tian combination, T = (Tv Ti - 1) / (Tv + Ti + 2), for the post script
+let tv      = -{$voltplot}.v(amp_out) / {$voltplot}.v(vg)
+let ti      = -(1 + i(vprobe)) / i(vprobe)
+let tloop   = (tv*ti - 1) / (tv + ti + 2)
+wrdata loop_gain.txt tloop
+.endc
+
+.end
