@@ -45,11 +45,11 @@ amp.mos("M4", "pmos", "D1", "D2", "VDD", "VDD", w=48, l=10, ng=4, note="480 um2,
 # The lift acts on D1 directly. A sink on D2 through the mirror would save the
 # inverter, but it made the operating point of the lanes bench fall back to a
 # transient op at about one corner in ten.
-amp.mos("M9", "pmos", "ZERO", "VSS", "VDD", "VDD", w=0.15, l=20, note="weak always-on pull-up")
+amp.mos("M9", "pmos", "ZERO", "VSS", "VDD", "VDD", w=0.3, l=40, note="weak always-on pull-up, W/L of 0.15/20")
 amp.mos("M10", "nmos", "ZERO", "INP", "VSS", "VSS", w=0.5, l=4, note="trips near 0.3 V input")
 amp.mos("M11", "nmos", "ZERO", "INN", "VSS", "VSS", w=0.5, l=4, note="trips near 0.3 V input")
 amp.mos("M12", "nmos", "LIFT", "ZERO", "VSS", "VSS", w=1, l=1, note="overrides M13")
-amp.mos("M13", "pmos", "LIFT", "VSS", "VDD", "VDD", w=0.15, l=20, note="weak always-on pull-up")
+amp.mos("M13", "pmos", "LIFT", "VSS", "VDD", "VDD", w=0.3, l=40, note="weak always-on pull-up, W/L of 0.15/20")
 amp.mos("M8", "pmos", "D1", "LIFT", "VDD", "VDD", w=1, l=2, note="several uA lift, under 1 nA off")
 
 # ------------------------------------------------------------------

@@ -34,10 +34,12 @@ startup.mos("MU", "pmos", "S", "VG", "VDD", "VDD", w=1, l=10, ng=1,
 
 # Hold S high in the zero state. The coupling cap lifts S with a fast supply ramp,
 # which the always-on hold alone charges too slowly.
-# Two halves in series, each as long as the core is wide. A stack of four
-# shorter ones left inner nodes on which the operating point failed.
-startup.mos("MW_0", "pmos", "W", "VSS", "VDD", "VDD", w=0.15, l=200, note="always on, a few nA, half of 0.15/400")
-startup.mos("MW_1", "pmos", "S", "VSS", "W", "W", w=0.15, l=200, note="second half, body on its source")
+# The hold pull-up is 0.3/400, drawn as two 0.3/200 halves in series, the
+# second in its own well with the body on its source, so that the pair
+# behaves as one long device. Narrower fingers break the kit generator's
+# metal rules, and 400 um does not fit the core width.
+startup.mos("MW_0", "pmos", "W", "VSS", "VDD", "VDD", w=0.3, l=200, note="always on, some 10 nA, half of 0.3/400")
+startup.mos("MW_1", "pmos", "S", "VSS", "W", "W", w=0.3, l=200, note="second half, body on its source")
 startup.mim("CS", "VDD", "S", w=10, l=10, note="150 fF, S follows a 10 us ramp")
 startup.mos("MK", "nmos", "VG", "S", "VSS", "VSS", w=1, l=1, note="pulls VG down while S is high")
 

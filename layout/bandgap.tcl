@@ -211,7 +211,7 @@ r1_link 69 68 1
 # drain line carries one net and both devices share one centroid in x and y.
 set pmos_x0    3.5
 set pmos_dx    12.0
-set pmos_y0    130.0
+set pmos_y0    262.0
 set pmos_dy    2.0
 set pmos_rows  12
 set pmos_unit  [device sg13_lv_pmos w 1 l 10 nf 1 guard 0]
@@ -228,10 +228,10 @@ set tie_bottom   [expr {$pmos_y0 - 2.2}]
 set tie_top      [expr {$pmos_top + 2.2}]
 
 # bus rows under the array
-set bus_vdd      126.0
-set bus_vg       125.0
-set bus_va       124.0
-set bus_vb       123.0
+set bus_vdd      255.0
+set bus_vg       254.0
+set bus_va       253.0
+set bus_vb       252.0
 
 for {set k 0} {$k < 18} {incr k} {
     set x [expr {$pmos_x0 + $k * $pmos_dx}]
@@ -246,7 +246,7 @@ for {set k 0} {$k < 18} {incr k} {
 
     # drain, gate and source lines down to their buses
     set role [pmos_role $k]
-    set drain_bus [dict get {A 124.0 B 123.0 dummy 126.0} $role]
+    set drain_bus [dict get [list A $bus_va B $bus_vb dummy $bus_vdd] $role]
     set gate_bus  [expr {$role eq "dummy" ? $bus_vdd : $bus_vg}]
     foreach {dx bus} [list -5.19 $drain_bus 0 $gate_bus 5.19 $bus_vdd] {
         vwire metal3 [expr {$x + $dx}] [expr {$bus - 0.25}] [expr {$pmos_top + 1.0}] 0.3
@@ -280,7 +280,7 @@ rect nwell [expr {$pmos_left - 0.4}] [expr {$tie_bottom - 0.7}] [expr {$pmos_rig
 
 # buses
 foreach bus [list $bus_vdd $bus_vg $bus_va $bus_vb] {
-    hwire metal2 [expr {$pmos_x0 - 5.5}] [expr {$pmos_x0 + 17 * $pmos_dx + 5.5}] $bus 0.4
+    hwire metal2 [expr {$pmos_x0 - 5.5}] 213.8 $bus 0.4
 }
 
 # ------------------------------------------------------------------
@@ -288,7 +288,7 @@ foreach bus [list $bus_vdd $bus_vg $bus_va $bus_vb] {
 # ------------------------------------------------------------------
 
 set trunk_left   -1.5
-set trunk_right  212.5
+set trunk_right  213.4
 set bus_vq2      57.8
 set bus_vb_low   60.0
 set bus_vss      106.0
@@ -342,7 +342,7 @@ hwire metal2 [expr {[res_x 2] - 0.25}] [expr {[res_x 68] + 0.25}] $bus_vss 0.4
 set ring_left    -5.1
 set ring_right   216.1
 set ring_bottom  -3.0
-set ring_top     156.1
+set ring_top     288.1
 
 proc ptap_strip {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
@@ -366,6 +366,268 @@ for {set i 0} {$i <= 8} {incr i} {
 }
 
 # ------------------------------------------------------------------
+# Error amplifier and start-up
+# ------------------------------------------------------------------
+
+# Metal5 tracks in a band between the NMOS row below and the resistor and
+# input-stage row above, one track for each net in each half of the band.
+set nets {VSS VDD INP INN TAIL S1 S2 D1 D2 NB ZERO LIFT NZ OUT VG X S W}
+set tracks_low [dict create]
+set tracks_high [dict create]
+set band_middle 141.0
+foreach net $nets index [lsearch -all $nets *] {
+    dict set tracks_low $net [expr {127.0 + 0.8 * $index}]
+    dict set tracks_high $net [expr {141.8 + 0.8 * $index}]
+}
+set reach_low [dict create]
+set reach_high [dict create]
+
+proc pad {layer x y {along v}} {
+    lassign [expr {$along eq "h" ? {0.25 0.15} : {0.15 0.25}}] dx dy
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+proc cut {n x y} {
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# stacked vias from a terminal on metal `from` up to metal `to`
+proc rise {x y from to {along v}} {
+    for {set n $from} {$n < $to} {incr n} {
+        cut $n $x $y
+        pad metal[expr {$n + 1}] $x $y $along
+    }
+}
+
+# Terminal to its net's track. Devices below the band rise on Metal4 to the
+# lower tracks; devices above drop on Metal3 to the upper tracks. A net with
+# terminals on both sides has one track in each half, joined by a link.
+proc join {net x y {from 2} {along v}} {
+    if {$y < $::band_middle} {
+        set track [dict get $::tracks_low $net]
+        set layer 4
+        dict lappend ::reach_low $net $x
+    } else {
+        set track [dict get $::tracks_high $net]
+        set layer 3
+        dict lappend ::reach_high $net $x
+    }
+    rise $x $y $from $layer $along
+    vwire metal$layer $x $y $track 0.3
+    pad metal$layer $x $track v
+    rise $x $track $layer 5 v
+    pad metal5 $x $track h
+}
+
+# generator MOS with its guard ring, centred at (x, y), and its terminals;
+# the gate is taken up at finger `tap`
+proc mos {kind x y w l nf drain gate source bulk {tap 0}} {
+    put [device $kind w $w l $l nf $nf guard 1] $x $y
+    set pitch [expr {$l + 0.38}]
+    set gate_y [expr {$y + max($w / 2.0 + 0.22, 0.305)}]
+    set first [expr {$x - $nf * $pitch / 2.0}]
+    if {$nf > 1} {
+        hwire metal1 [expr {$first + $pitch / 2.0}] [expr {$first + ($nf - 0.5) * $pitch}] $gate_y 0.21
+    }
+    if {$nf == 1 && $tap != 0} {
+        join $gate [expr {$x + $tap}] $gate_y
+    } else {
+        join $gate [expr {$first + ($tap + 0.5) * $pitch}] $gate_y
+    }
+
+    # Strips of narrow devices are too small for a via: each end strip gets
+    # metal carried outward, away from the gate, and the via sits there.
+    for {set i 0} {$i <= $nf} {incr i} {
+        set net [expr {$i % 2 == 0 ? $drain : $source}]
+        set strip [expr {$first + $i * $pitch}]
+        if {$w < 1} {
+            set out [expr {$i == 0 ? -1 : 1}]
+            rect metal1 [expr {$strip + $out * 0.25}] [expr {$y - 0.2}] [expr {$strip + $out * 0.05}] [expr {$y + 0.2}]
+            rect metal2 [expr {$strip + $out * 0.45}] [expr {$y - 0.15}] $strip [expr {$y + 0.15}]
+            join $net [expr {$strip + $out * 0.3}] $y
+        } else {
+            join $net $strip $y
+        }
+    }
+
+    # bulk from the left side of the guard ring, outside the ring
+    set ring [expr {$first - 0.51}]
+    rect metal1 [expr {$ring - 0.8}] [expr {$y - 0.15}] [expr {$ring + 0.08}] [expr {$y + 0.15}]
+    via1 [expr {$ring - 0.64}] $y v
+    join $bulk [expr {$ring - 0.64}] $y
+}
+
+# resistor units in series, side by side at a pitch, both ends at the bottom
+proc resistor_chain {kind w l x0 pitch y units first last prefix {link metal1}} {
+    set cell [device $kind w $w l $l bar 0 guard 0]
+    set head [expr {$l / 2.0 + 0.28}]
+    for {set k 0} {$k < $units} {incr k} {
+        put $cell [expr {$x0 + $k * $pitch}] $y
+    }
+    for {set k 0} {$k < $units - 1} {incr k} {
+        set side [expr {$k % 2 == 0 ? 1 : -1}]
+        set ends [list [expr {$x0 + $k * $pitch}] [expr {$x0 + ($k + 1) * $pitch}]]
+        if {$link eq "metal3"} {
+            # across the other chain's pads, on Metal3
+            foreach x $ends {
+                pad metal2 $x [expr {$y + $side * $head}] h
+                cut 2 $x [expr {$y + $side * $head}]
+            }
+            hwire metal3 [expr {[lindex $ends 0] - 0.25}] [expr {[lindex $ends 1] + 0.25}] [expr {$y + $side * $head}] 0.3
+        } else {
+            hwire metal1 {*}$ends [expr {$y + $side * $head}] 0.29
+            hwire metal2 {*}$ends [expr {$y + $side * $head}] 0.29
+        }
+    }
+    foreach {net x} [list $first $x0 $last [expr {$x0 + ($units - 1) * $pitch}]] {
+        pad metal2 $x [expr {$y - $head}] h
+        join $net $x [expr {$y - $head}]
+    }
+}
+
+# npn13G2 with its ring tied, collector and base to their nets
+proc npn_device {x y collector base} {
+    put npn13G2 $x $y
+    rect psc [expr {$x - 3.05}] [expr {$y - 2.93}] [expr {$x - 2.75}] [expr {$y + 3.38}]
+    rect psc [expr {$x + 2.75}] [expr {$y - 2.93}] [expr {$x + 3.05}] [expr {$y + 3.38}]
+    rect psc [expr {$x - 2.3}] [expr {$y - 3.03}] [expr {$x + 2.3}] [expr {$y - 2.73}]
+    rect psc [expr {$x - 2.3}] [expr {$y + 3.18}] [expr {$x + 2.3}] [expr {$y + 3.48}]
+    rect metal1 [expr {$x - 3.15}] [expr {$y - 3.13}] [expr {$x - 2.65}] [expr {$y + 3.58}]
+    rect metal1 [expr {$x + 2.65}] [expr {$y - 3.13}] [expr {$x + 3.15}] [expr {$y + 3.58}]
+    rect metal1 [expr {$x - 3.15}] [expr {$y - 3.13}] [expr {$x + 3.15}] [expr {$y - 2.63}]
+    rect metal1 [expr {$x - 3.15}] [expr {$y + 3.08}] [expr {$x + 3.15}] [expr {$y + 3.58}]
+    via1 [expr {$x - 2.9}] $y v
+    join VSS [expr {$x - 2.9}] $y
+    join VSS $x $y
+    via1 [expr {$x + 0.65}] [expr {$y + 1.15}]
+    join $collector [expr {$x + 0.65}] [expr {$y + 1.15}] 2 h
+    via1 [expr {$x - 0.65}] [expr {$y - 1.16}]
+    join $base [expr {$x - 0.65}] [expr {$y - 1.16}] 2 h
+}
+
+# MIM plate: bottom plate (Metal5) dropped on Metal4 at its lower edge, top
+# plate (TopMetal1) carried out below the plate to its own Metal5 landing
+proc mim {x y size top bottom} {
+    put [device cap_cmim w $size l $size] $x $y
+    set half [expr {$size / 2.0 + 0.6}]
+    set edge [expr {$y - $half + 0.5}]
+    foreach {n layer} {4 metal4 3 metal3} {
+        cut $n [expr {$x - 2.0}] $edge
+        pad $layer [expr {$x - 2.0}] $edge h
+    }
+    join $bottom [expr {$x - 2.0}] $edge 3 h
+
+    set landing [expr {$y - $half - 3.0}]
+    rect metal6 [expr {$x + 1.0}] [expr {$landing - 1.0}] [expr {$x + 3.0}] [expr {$y}]
+    rect metal5 [expr {$x + 1.0}] [expr {$landing - 1.0}] [expr {$x + 3.0}] [expr {$landing + 1.0}]
+    rect via5 [expr {$x + 1.69}] [expr {$landing - 0.31}] [expr {$x + 2.31}] [expr {$landing + 0.31}]
+    foreach {n layer} {4 metal4 3 metal3} {
+        cut $n [expr {$x + 2.0}] $landing
+        pad $layer [expr {$x + 2.0}] $landing h
+    }
+    join $top [expr {$x + 2.0}] $landing 3 h
+}
+
+# links between the halves, each at an x clear of every drop and rise
+set links {D1 150.6  LIFT 174.4  NB 50.4  OUT 126.0  S 11.8  TAIL 99.8
+           VDD 25.0  VSS 44.0  X 5.1  ZERO 178.0}
+
+# start-up: copy, replica leg, hold and pull-down
+mos sg13_lv_pmos  13.5  110.5  1 10 3  X  VG VDD VDD
+mos sg13_lv_pmos  13.5  114.5  1 10 3  X  VG VDD VDD
+mos sg13_lv_pmos  15.5  119.5  1 10 1  S  VG VDD VDD
+npn_device 35.0 118.5 X X
+npn_device 41.7 118.5 S X
+mos sg13_lv_nmos  48.5  118.5  1  1 1  VG S  VSS VSS
+resistor_chain rhigh 0.5 50 4.0 2.0 186.0 14 X VSS RR
+mim 68.5 178.0 10 VDD S
+mos sg13_lv_pmos 103.4  242.0  0.3 200 1  W  VSS VDD VDD  -90.0
+mos sg13_lv_pmos 107.6  237.0  0.3 200 1  S  VSS W   W    -87.0
+
+# amplifier bias and tail
+resistor_chain rhigh 0.5 41.25 33.0 2.0 181.0 8 VDD NB RB
+mos sg13_lv_nmos  66.0  111.5  2 4 5   NB   NB  VSS VSS
+mos sg13_lv_nmos  92.0  111.5  2 4 5   TAIL NB  VSS VSS
+
+# input pair, A B B A, with interleaved source resistors
+foreach {x drain gate source} {79.0 D1 INP S1 84.5 D2 INN S2 90.0 D2 INN S2 95.5 D1 INP S1} {
+    mos sg13_lv_nmos $x 167.0 10 2.5 1 $drain $gate $source VSS
+}
+resistor_chain rhigh 0.5 36.5 101.0 6.0 181.0 2 S1 TAIL RS1 metal3
+resistor_chain rhigh 0.5 36.5 103.0 2.0 181.0 2 S2 TAIL RS2
+
+# load mirror, A B B A A B B A
+foreach {k drain} {0 D2 1 D1 2 D1 3 D2 4 D1 5 D2 6 D2 7 D1} {
+    mos sg13_lv_pmos [expr {116.5 + 13.0 * $k}] 168.0 12 10 1 $drain D2 VDD VDD
+}
+
+# zero-state lift
+mos sg13_lv_nmos  55.0  197.0  0.5 4 1  ZERO INP VSS VSS
+mos sg13_lv_nmos  55.0  200.5  0.5 4 1  ZERO INN VSS VSS  1.0
+mos sg13_lv_nmos 114.5  185.0  1 1 1    LIFT ZERO VSS VSS
+mos sg13_lv_pmos 119.6  185.0  1 2 1    D1 LIFT VDD VDD
+mos sg13_lv_pmos 189.8  111.0  0.3 40 1  ZERO VSS VDD VDD
+mos sg13_lv_pmos 191.45 116.0  0.3 40 1  LIFT VSS VDD VDD
+
+# output stage and compensation
+mos sg13_lv_pmos 159.5  116.5  9 1 10  OUT D1 VDD VDD
+foreach y {110.0 114.5 119.0} {
+    mos sg13_lv_nmos 128.0 $y  2 4 10  OUT NB VSS VSS
+}
+resistor_chain rppd 1 31.67 49.0 2.5 178.0 6 D1 NZ RZ
+foreach x {99.6 130.2 163.4 198.4} {
+    mim $x 216.0 28.75 NZ OUT
+}
+
+# tracks in both halves, and a link for each net found in both
+foreach {half tracks} [list reach_low $tracks_low reach_high $tracks_high] {
+    foreach net [dict keys [set $half]] {
+        set xs [lsort -real [dict get [set $half] $net]]
+        hwire metal5 [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] [dict get $tracks $net] 0.3
+    }
+}
+foreach {net x} $links {
+    set low [dict get $tracks_low $net]
+    set high [dict get $tracks_high $net]
+    vwire metal4 $x [expr {$low - 0.25}] [expr {$high + 0.25}] 0.3
+    foreach y [list $low $high] {
+        cut 4 $x $y
+        pad metal5 $x $y h
+    }
+    hwire metal5 $x [lindex [lsort -real [dict get $reach_low $net]] 0] $low 0.3
+    hwire metal5 $x [lindex [lsort -real [dict get $reach_high $net]] 0] $high 0.3
+}
+
+# amplifier inputs from the resistor taps, up to the upper tracks
+foreach {net x y from} [list INN 37.0 [expr {$res_y + $r1_track}] 2 INP 172.0 [expr {$res_y + $r2_track}] 3] {
+    set high [dict get $tracks_high $net]
+    if {$from == 2} { cut 2 $x $y }
+    pad metal3 $x $y v
+    vwire metal3 $x $y 104.5 0.3
+    pad metal3 $x 104.5 v
+    rise $x 104.5 3 4
+    vwire metal4 $x 104.5 [expr {$high + 0.25}] 0.3
+    cut 4 $x $high
+    pad metal5 $x $high h
+    hwire metal5 $x [lindex [lsort -real [dict get $reach_high $net]] 0] $high 0.3
+}
+
+# VSS to the substrate ring, VDD and VG up to the bus rows of the core
+set vss_low [dict get $tracks_low VSS]
+hwire metal5 [expr {$ring_left + 0.3}] 44.0 $vss_low 0.3
+rect metal1 [expr {$ring_left + 0.05}] [expr {$vss_low - 0.25}] [expr {$ring_left + 0.55}] [expr {$vss_low + 0.25}]
+rise [expr {$ring_left + 0.3}] $vss_low 1 5
+pad metal5 [expr {$ring_left + 0.3}] $vss_low h
+foreach {net x track bus} [list VDD 210.0 [dict get $tracks_high VDD] $bus_vdd VG 17.0 [dict get $tracks_low VG] $bus_vg] {
+    hwire metal5 $x [lindex [lsort -real [dict get [expr {$net eq "VG" ? $reach_low : $reach_high}] $net]] 0] $track 0.3
+    cut 4 $x $track
+    pad metal5 $x $track h
+    vwire metal4 $x [expr {$track - 0.25}] [expr {$bus + 0.25}] 0.3
+    cut 3 $x $bus
+    pad metal3 $x $bus v
+    cut 2 $x $bus
+}
+
+# ------------------------------------------------------------------
 # Ports and probed nets, labelled in the top cell
 # ------------------------------------------------------------------
 
@@ -375,6 +637,9 @@ pin VG      metal2 [expr {$pmos_x0 + 8.5 * $pmos_dx}] $bus_vg
 pin VA      metal2 [expr {$pmos_x0 + 8.5 * $pmos_dx}] $bus_va
 pin VB      metal2 [expr {$pmos_x0 + 8.5 * $pmos_dx}] $bus_vb
 pin VQ2     metal2 [expr {$npn_x0 + 3.5 * $npn_dx}] $bus_vq2
+pin VA_TAP  metal2 37.0 [expr {$res_y + $r1_track}]
+pin VB_TAP  metal3 172.0 [expr {$res_y + $r2_track}]
+pin AMP_OUT metal5 140.0 [dict get $tracks_low OUT]
 
 select top cell
 gds write bandgap.gds
