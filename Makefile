@@ -8,9 +8,9 @@ PYTHON   ?= python3
 NETLISTS := $(LEAVES:%=build/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist schematics layout plot rules test function signoff clean
+.PHONY: all netlist schematics layout extracted plot rules test function signoff clean
 
-all: netlist layout
+all: netlist layout extracted
 
 # ------------------------------------------------------------------
 # Leaf netlists from the committed schematics
@@ -48,6 +48,19 @@ build/layout/bandgap.gds: layout/bandgap.tcl layout/resistor_layers.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (the kit's KLayout Python) is not set"; exit 1; }
 	$(PYTHON_EXE) layout/resistor_layers.py $@
 
+# Extracted core for the simulations. Magic's npn13G2 carries no selft, so
+# the model's self-heating comes back on; its thermal node returns NaN from
+# the temperature limiter at a few uA, so selft=0 is set as in the schematic.
+# The dummy npn13G2 of the array, every terminal on VSS, are left out: LVS
+# drops them too, and their floating inner nodes stall the operating point.
+build/bandgap.pex.spice: build/layout/bandgap.gds build/bandgap.spice signoff/bandgap.toml
+	signoff extract -D extracted= signoff/bandgap.toml bandgap
+	sed -E -e '/^X[^ ]+ ([^ ]+) \1 \1 \1 npn13g2/Id' \
+	    -e 's/^(X[^ ]* .* npn13g2( .*)?)$$/\1 selft=0/I' build/extracted/bandgap.spice > $@
+	@test "$$(grep -ci ' npn13g2 ' $@)" = "$$(grep -ci 'npn13g2.* selft=0' $@)" || { echo "selft not set on every npn13g2"; exit 1; }
+
+extracted: build/bandgap.pex.spice
+
 # ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
@@ -70,8 +83,8 @@ rules: build/layout/bandgap.gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (the kit's KLayout Python) is not set"; exit 1; }
 	$(PYTHON_EXE) layout/rules.py $<
 
-test: netlist layout $(VENV)/done
-	$(VENV)/bin/python -m pytest -q tests
+test: netlist layout extracted $(VENV)/done
+	$(VENV)/bin/python -m pytest -q tests benches/records
 	$(MAKE) rules
 
 function: netlist
@@ -83,3 +96,6 @@ signoff: netlist layout
 
 clean:
 	rm -rf build
+
+# recorded runs outside CI
+include benches/records/records.mk

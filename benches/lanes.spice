@@ -1,6 +1,5 @@
 * lanes.spice   macro with eight lane loads behind ammeters
 
-.include ../cells/bandgap.spice
 .include ../cells/bidtrim.spice
 .include cml_tail.spice
 
@@ -26,8 +25,18 @@ xlane7 bias7 lane_vdd 0 cml_tail
 
 * Normal operating state, a hint for the operating point only. Without the
 * inner nodes of the loop and the mirror, most operating points fall back to
-* source stepping and take ten times as long.
-.nodeset v(xdut.vg)={vdd-0.5} v(xdut.iref)=0.41
-+ v(xdut.xbg.va)=0.64 v(xdut.xbg.vb)=0.64 v(xdut.xbg.va_tap)=0.52 v(xdut.xbg.vb_tap)=0.52
-+ v(xdut.xbg.xstart.x)=0.62 v(xdut.xbg.xstart.s)=0.02
-+ v(xdut.xdist.ngate)=0.36 v(xdut.xdist.pgate)={vdd-0.5} v(xdut.xdist.pcascode)={vdd-0.68}
+* source stepping and take ten times as long. The diode and bias levels move
+* with the corner's supply, which stands for its temperature here: the corners
+* pair 1.08 V with -20 C and 1.32 V with 100 C. Inner nets of the drawn core
+* carry their extracted names.
+.nodeset v(xdut.vg)={vdd-0.455+0.6*(vdd-1.2)} v(xdut.iref)={0.415-0.16*(vdd-1.2)}
++ v(xdut.xbg.va)={0.658-0.7*(vdd-1.2)} v(xdut.xbg.vb)={0.658-0.7*(vdd-1.2)}
++ v(xdut.xbg.va_tap)={0.535-0.57*(vdd-1.2)} v(xdut.xbg.vb_tap)={0.535-0.57*(vdd-1.2)}
++ v(xdut.xbg.vq2)={0.603-0.8*(vdd-1.2)}
++ v(xdut.xbg.xstart_x)={0.622-0.85*(vdd-1.2)} v(xdut.xbg.xstart_s)=0.02
++ v(xdut.xbg.xamp_d1)={vdd-0.349+0.55*(vdd-1.2)} v(xdut.xbg.xamp_d2)={vdd-0.349+0.55*(vdd-1.2)}
++ v(xdut.xbg.xamp_nz)={vdd-0.349+0.55*(vdd-1.2)}
++ v(xdut.xbg.xamp_tail)=0.25 v(xdut.xbg.xamp_s1)=0.36 v(xdut.xbg.xamp_s2)=0.36
++ v(xdut.xbg.xamp_nb)={0.22-0.45*(vdd-1.2)} v(xdut.xbg.xamp_zero)=0.01 v(xdut.xbg.xamp_lift)={vdd}
++ v(xdut.xdist.ngate)={0.363-0.3*(vdd-1.2)} v(xdut.xdist.pgate)={vdd-0.513+0.4*(vdd-1.2)}
++ v(xdut.xdist.pcascode)={vdd-0.677+0.4*(vdd-1.2)}

@@ -1,6 +1,5 @@
 * loop.spice   phase margin of the bandgap loop
 
-.include ../cells/bandgap.spice
 
 * ------------------------------------------------------------------
 * Supply, bandgap and VG load
@@ -31,15 +30,24 @@ iprobe 0       AMP_OUT  dc 0 ac 0
 bthermal ut 0 v = 8.617333e-5*(temper+273.15)
 
 * The start-up only leaves the zero state in a transient, so the operating
-* point is steered onto the running branch instead.
-.nodeset v(VG)={vdd-0.5} v(AMP_OUT)={vdd-0.5}
-+ v(xbg.VA)=0.64 v(xbg.VB)=0.64 v(xbg.VA_TAP)=0.52 v(xbg.VB_TAP)=0.52
+* point is steered onto the running branch instead. The levels follow the
+* corner's supply, which stands for its temperature: the corners pair 1.08 V
+* with -20 C and 1.32 V with 100 C. Inner nets carry their extracted names.
+.nodeset v(VG)={vdd-0.455+0.6*(vdd-1.2)} v(AMP_OUT)={vdd-0.455+0.6*(vdd-1.2)}
++ v(xbg.VA)={0.658-0.7*(vdd-1.2)} v(xbg.VB)={0.658-0.7*(vdd-1.2)}
++ v(xbg.VA_TAP)={0.535-0.57*(vdd-1.2)} v(xbg.VB_TAP)={0.535-0.57*(vdd-1.2)}
++ v(xbg.vq2)={0.603-0.8*(vdd-1.2)}
++ v(xbg.xstart_x)={0.622-0.85*(vdd-1.2)} v(xbg.xstart_s)=0.02
++ v(xbg.xamp_d1)={vdd-0.349+0.55*(vdd-1.2)} v(xbg.xamp_d2)={vdd-0.349+0.55*(vdd-1.2)}
++ v(xbg.xamp_nz)={vdd-0.349+0.55*(vdd-1.2)}
++ v(xbg.xamp_tail)=0.25 v(xbg.xamp_s1)=0.36 v(xbg.xamp_s2)=0.36
++ v(xbg.xamp_nb)={0.22-0.45*(vdd-1.2)} v(xbg.xamp_zero)=0.01 v(xbg.xamp_lift)={vdd}
 
 .control
 * operating point and the pair's drain-source margin over 4 UT
 op
-let vds1    = v(xbg.xamp.D1) - v(xbg.xamp.TAIL)
-let vds2    = v(xbg.xamp.D2) - v(xbg.xamp.TAIL)
+let vds1    = v(xbg.xamp_d1) - v(xbg.xamp_tail)
+let vds2    = v(xbg.xamp_d2) - v(xbg.xamp_tail)
 let vdsmin  = vds1
 if vds2 < vds1
   let vdsmin = vds2

@@ -137,3 +137,97 @@ The table below holds one row for each finding.
        them). The planted fault startup_stuck ties the start-up pull-down on;
        run at tt, it left the first two rows met (0% and 21.5 uA) and failed
        startup_regulated at 5.6 to 6.2 mV
+
+3. Drawn core, model and the first landing
+------------------------------------------
+
+A second review read the plan for the drawn core, the error model and the
+datasheet, and a third reviewed the first landing of the schematic macro
+against the specification. Their findings are numbered as in the review
+record. The figures in the last column come from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With only the ports and the diode nodes labelled, the model sees
+       V_A(T) and I_B(T) alone, and a shift from the CTAT to the PTAT term is
+       absorbed by the fit, so a fault on R3 is not seen.
+     - major
+     - banba_core exports VQ2, the node between R3 and Q2, and the drawn core
+       labels it in the top cell with VA, VB and the taps.
+     - LVS of the drawn core; model_agreement and the R3 fault, both listed
+       in signoff/pending because the model is not built
+   * - 13
+     - Once the rows simulate the extracted core, a start-up fault that
+       patches only the schematic changes nothing that is simulated.
+     - major
+     - The planted fault startup_stuck patches the start-up schematic and the
+       layout script with the same slip, and the fault's build makes the
+       extracted netlist again.
+     - startup_stuck in signoff/bidtrim.toml, aimed at startup_regulated
+   * - 14
+     - A layout at R2/R3 = 7.7 or with 66 active units fails LVS against the
+       schematic as built.
+     - major
+     - The resistor row has the schematic's counts: R1 = R2 = 32 units,
+       R3 = 4, 68 active units and a dummy at each end.
+     - LVS in signoff/bandgap.toml
+   * - 15
+     - Rule-script tests one each side of a 19/21 um tie cannot tell "every
+       part" from "any part", leave three rules untested, and a wrong layer
+       number measures nothing and passes.
+     - minor
+     - layout/rules.py grows the contacted ties by 20 um and fails on any N+
+       part outside; its tests hold a case each side of every limit, a
+       garbled file, and layers with shapes but nothing measured.
+     - tests/test_rules.py and the rule run on the built core, both in CI
+   * - 16
+     - No planned 30-seed run steps all 64 codes, so the trim report's
+       bit-weight sigma would be typed in.
+     - minor
+     - The recorded target trim_seeds keeps each bit's weight per seed in
+       doc/records/trim_bit_weights.csv.
+     - make trim_seeds, recorded in doc/records.rst; the trim report is not
+       built yet
+   * - 17
+     - The op-amp offset at the taps has a sigma of 1.3 to 1.6 mV under
+       mismatch, from the rhigh source resistors, and dominates the untrimmed
+       spread and the noise.
+     - major
+     - An undegenerated weak-inversion pair on a 0.2 uA tail gave 0.40 mV
+       (schematic, 30 samples at tt) but lost its operating point on 4 of 30
+       samples at slow_cold, so it was not kept (failure 10). The offset stays
+       as designed.
+     - the project row amp_offset (missed, listed in signoff/pending), and
+       the stretch rows untrimmed_spread and output_noise
+   * - 18
+     - The lane outputs overshoot while the supply comes up, to several times
+       their final current.
+     - major
+     - Three changes were simulated and none was kept (failure 11).
+     - the project row startup_overshoot (missed, listed in
+       signoff/pending); the recorded start-up runs
+   * - 19
+     - Under mismatch the 2 mV bound of startup_regulated fails normal dies
+       from offset alone.
+     - minor
+     - Judging against the same sample's regulated solution cancels the
+       offset but cannot see a start-up that never lets go, because the
+       pull-down acts in that solution too (failure 12). The absolute bound is
+       kept, and the distance is printed as loop_shift_mv for the records.
+       The false alarms stand until the offset is reduced.
+     - startup_regulated; the recorded run startup_seeds
+   * - 20
+     - Each leaf schematic is a grid of devices with net labels and no wires.
+     - minor
+     - Planned: the schematics are redrawn as drawings, with the netlists
+       unchanged device for device.
+     - planned: LVS of the core and a recorded netgen comparison of old and
+       new netlists

@@ -153,3 +153,75 @@ read 5.6 to 6.2 mV (startup bench, tt, patched copy), so their distance was
 below 0.1 uV. The row startup_regulated keeps the absolute difference, which
 catches that fault. The distance is printed as loop_shift_mv for the mismatch
 records.
+
+13. Vias missing from the written GDS
+-------------------------------------
+
+The first extraction of the drawn core found every PMOS unit of p1 and p2
+unconnected. Magic writes a via only where its contact area leaves the cut a
+border: 0.2 um squares for Via1 to Via4 and 0.62 um for TopVia1. The layout
+script had painted 0.19 um and 0.42 um areas, so no cut was written. The
+procedures that draw vias now paint those sizes.
+
+14. Narrow devices of the kit's Magic generator
+-----------------------------------------------
+
+The generator's sg13_lv_pmos at W = 0.15 um fails M1.b between a source or
+drain strip and the gate contact bar, and its strips fail the minimum metal
+areas (M1.d, M2.d); at W = 0.3 um only the areas fail. The weak pull-ups M9
+and M13 became 0.3/40 (the same W/L as 0.15/20), and the drawing carries the
+strips of devices under 1 um outward with extra metal before the via.
+
+15. Start-up pull-up longer than the core
+-----------------------------------------
+
+MW, 0.15/400, does not fit the 222 um wide core. Start-up benches
+(schematic, three corners, -20 and 100 C, 1.08 and 1.32 V) were run on four
+replacements:
+
+* two 0.15/200 halves, bodies on VDD: 8.4% error at slow_cold, -20 C, 1.08 V
+* one 0.15/200: 1.15% at the same point
+* four 0.3/200 quarters, each in its own well: operating points failed at
+  slow_cold and 1.32 V
+* two 0.3/200 halves, the second in its own well with the body on its source:
+  0.0005% worst, kept
+
+The kept pull-up carries about twice the current of the original, which
+raises the power-up peak (failure 11).
+
+16. Regulated solution lost after the Miller capacitor was split
+----------------------------------------------------------------
+
+The kit's MIM is at most 30 um on a side, so CC became four plates of
+28.75 um. With that netlist the start-up bench's operating point at tt,
+-20 C and 1.08 V failed direct Newton, gmin and source stepping and fell back
+to a transient operating point in the zero state, which read as a 1e7%
+error. The regulated solution is now found by a temperature sweep from 27 C
+to each end of the range, which carries the converged 27 C point along.
+
+17. Self-heating and dummy diodes in the extracted core
+-------------------------------------------------------
+
+Magic's extraction writes npn13G2 without selft, so the model's thermal node
+came back and returned NaN from its temperature limiter (as in failure 4),
+and every operating point of the extracted core failed. The 28 dummy
+npn13G2, every terminal on VSS, then stalled the transient operating point
+on their inner collector nodes. The make step that takes the extracted
+netlist sets selft=0 on every npn13G2 and leaves the all-VSS dummies out, as
+LVS does.
+
+18. VB shorted to VDD in the first complete drawing
+---------------------------------------------------
+
+LVS of the first complete core found VB merged into VDD. Labelled debug
+extractions placed the short at the right-hand trunk of VB: the source via
+of the last load PMOS of the error amplifier landed on it. The trunk was
+moved 0.9 um outward.
+
+19. Operating points of the extracted core under mismatch
+---------------------------------------------------------
+
+With the extracted core, 2 of 30 mismatch samples of the outputs bench at tt
+failed every operating-point method. The operating-point hints of the lane
+bench were extended to the error amplifier's inner nodes and VQ2, named as in
+the extracted netlist, and all 30 samples converge.

@@ -1,0 +1,156 @@
+# ------------------------------------------------------------------
+# post.py   per-run figures of the recorded benches
+# ------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from bidtrim import figures  # noqa: E402
+from bidtrim.figures import FigureError, read_points, series  # noqa: E402
+
+LANES = 8
+BITS = 6
+COMPLIANCE_DROP = 0.01
+
+# A regulated point below this is the zero state, not a reference to judge by.
+REGULATED_FLOOR_UA = 10.0
+
+
+def lanes(log, tag):
+    return np.array(series(read_points(log, tag), LANES, tag))
+
+
+# ------------------------------------------------------------------
+# Start-up against the regulated point
+# ------------------------------------------------------------------
+
+def run_end():
+    """The end of the temperature range that the run is at, as signoff gives it."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise FigureError("SIGNOFF_TEMP unset")
+    try:
+        temperature = round(float(text))
+    except ValueError:
+        raise FigureError(f"unparsed SIGNOFF_TEMP {text!r}") from None
+    ends = {-20: "cold", 100: "hot"}
+    if temperature not in ends:
+        raise FigureError(f"the start-up records solve -20 and 100 C only, not {text}")
+    return ends[temperature]
+
+
+def startup(log, folder):
+    regulated = lanes(log, f"startup_regulated_{run_end()}")
+    settled = lanes(log, "startup_settled")
+    peak = lanes(log, "startup_peak")
+    if np.any(regulated < REGULATED_FLOOR_UA):
+        raise FigureError(f"regulated operating point not found: {regulated.min():.4g} uA on one output")
+    return {
+        "error_pct": max(figures.error_pct(value, reference) for value, reference in zip(settled, regulated)),
+        "final_ua": float(settled.min()),
+        "regulated_ua": float(regulated.mean()),
+        "peak_ratio": float(np.max(peak / regulated)),
+    }
+
+
+# ------------------------------------------------------------------
+# Bit weights from the 64-code trim deck
+# ------------------------------------------------------------------
+
+def bit_weights(currents_ua):
+    """Step that each bit adds, in mean steps, averaged over the 32 code pairs that differ in that bit alone."""
+    currents = np.array(series(dict(enumerate(currents_ua)), figures.CODES, "trim currents"))
+    mean_step = (currents[-1] - currents[0]) / (figures.CODES - 1)
+    if mean_step <= 0:
+        raise FigureError("trim currents: the mean step is not positive")
+    codes = np.arange(figures.CODES)
+    weights = []
+    for bit in range(BITS):
+        low = codes[(codes >> bit) & 1 == 0]
+        weights.append(float(np.mean(currents[low + (1 << bit)] - currents[low]) / mean_step))
+    return mean_step, weights
+
+
+def trim_codes(log, folder):
+    currents = series(read_points(log, "trim_point"), figures.CODES, "trim_point")
+    mean_step, weights = bit_weights(currents)
+    results = {"step_ua": mean_step}
+    results.update({f"weight{bit}": weight for bit, weight in enumerate(weights)})
+    return results
+
+
+# ------------------------------------------------------------------
+# Output compliance
+# ------------------------------------------------------------------
+
+def compliance_voltage(voltage, current, operating_v):
+    """Lowest output voltage above the operating point where the current is 1% below its value there."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.size < 3 or voltage.shape != current.shape or np.any(np.diff(voltage) <= 0):
+        raise FigureError("compliance sweep: needs rising voltages, one current each")
+    if not voltage[0] <= operating_v <= voltage[-1]:
+        raise FigureError(f"compliance sweep: operating point {operating_v:.4g} V outside the sweep")
+    reference = float(np.interp(operating_v, voltage, current))
+    if reference <= 0:
+        raise FigureError("compliance sweep: no output current at the operating point")
+    floor = (1 - COMPLIANCE_DROP) * reference
+    above = np.nonzero((voltage > operating_v) & (current < floor))[0]
+    if above.size == 0:
+        raise FigureError("compliance sweep: the current never falls 1% below its operating value")
+    index = above[0]
+    v0, v1 = voltage[index - 1], voltage[index]
+    i0, i1 = current[index - 1], current[index]
+    return reference, float(v0 + (floor - i0) / (i1 - i0) * (v1 - v0))
+
+
+def compliance(log, folder):
+    operating = lanes(log, "lane_voltage")
+    supply = series(read_points(log, "supply_voltage"), 1, "supply_voltage")[0]
+    results = {}
+    for lane in range(LANES):
+        table = Path(folder) / f"sweep{lane}.txt"
+        if not table.exists():
+            raise FigureError(f"{table} missing")
+        try:
+            rows = np.loadtxt(table, ndmin=2)
+        except ValueError as error:
+            raise FigureError(f"{table}: {error}") from None
+        if rows.shape[1] != 4:
+            raise FigureError(f"{table}: expected source, output voltage, source and current columns")
+        voltage, current = rows[:, 1], rows[:, 3] * 1e6
+        reference, knee = compliance_voltage(voltage, current, operating[lane])
+        results[f"operating_v{lane}"] = operating[lane]
+        results[f"current_ua{lane}"] = reference
+        results[f"compliance_v{lane}"] = knee
+        results[f"headroom_v{lane}"] = supply - knee
+    return results
+
+
+BENCHES = {"startup": startup, "trim_codes": trim_codes, "compliance": compliance}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("post.py: SIGNOFF_DIR unset")
+    log = Path(folder) / "run.log"
+    if not log.exists():
+        sys.exit(f"post.py: {log} missing")
+    try:
+        results = BENCHES[sys.argv[1]](log.read_text(errors="replace"), folder)
+    except FigureError as error:
+        sys.exit(f"post.py {sys.argv[1]}: {error}")
+    for name, number in results.items():
+        print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------
+# test_records.py   known answers for the record measurements
+# ------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+import post  # noqa: E402
+import summary  # noqa: E402
+from bidtrim.figures import FigureError  # noqa: E402
+
+
+def curve(weights, step=0.16, offset=15.0):
+    codes = np.arange(64)
+    return [offset + step * sum(weight * (code >> bit & 1) for bit, weight in enumerate(weights)) for code in codes]
+
+
+# ------------------------------------------------------------------
+# Bit weights
+# ------------------------------------------------------------------
+
+def test_ideal_weights():
+    step, weights = post.bit_weights(curve([1, 2, 4, 8, 16, 32]))
+    assert step == pytest.approx(0.16)
+    assert weights == pytest.approx([1, 2, 4, 8, 16, 32])
+
+
+def test_weights_in_mean_steps():
+    # MSB 10% heavy: the mean step grows by 3.2/63 and every weight is scaled down by it
+    raw = [1, 2, 4, 8, 16, 35.2]
+    step, weights = post.bit_weights(curve(raw))
+    mean = sum(raw) / 63
+    assert step == pytest.approx(0.16 * mean)
+    assert weights == pytest.approx([weight / mean for weight in raw])
+
+
+def test_swapped_bits_are_seen():
+    _, weights = post.bit_weights(curve([2, 1, 4, 8, 16, 32]))
+    assert weights[0] == pytest.approx(2)
+    assert weights[1] == pytest.approx(1)
+
+
+def test_falling_curve_fails():
+    with pytest.raises(FigureError):
+        post.bit_weights(curve([1, 2, 4, 8, 16, 32], step=-0.16))
+
+
+def test_short_curve_fails():
+    with pytest.raises(FigureError):
+        post.bit_weights(curve([1, 2, 4, 8, 16, 32])[:63])
+
+
+# ------------------------------------------------------------------
+# Compliance knee
+# ------------------------------------------------------------------
+
+def knee_curve(knee_v, top_v=1.2):
+    voltage = np.linspace(0, top_v, 241)
+    current = np.where(voltage < knee_v, 20.0, 20.0 - 40.0 * (voltage - knee_v))
+    return voltage, current
+
+
+def test_knee_found():
+    voltage, current = knee_curve(0.9)
+    reference, knee = post.compliance_voltage(voltage, current, 0.45)
+    assert reference == pytest.approx(20.0)
+    assert knee == pytest.approx(0.905, abs=1e-6)
+
+
+def test_knee_ignores_points_below_the_operating_voltage():
+    voltage, current = knee_curve(0.9)
+    current = np.where(voltage < 0.2, 19.0, current)
+    assert post.compliance_voltage(voltage, current, 0.45)[1] == pytest.approx(0.905, abs=1e-6)
+
+
+def test_no_knee_fails():
+    voltage = np.linspace(0, 1.2, 241)
+    with pytest.raises(FigureError):
+        post.compliance_voltage(voltage, np.full_like(voltage, 20.0), 0.45)
+
+
+def test_operating_point_outside_sweep_fails():
+    voltage, current = knee_curve(0.9)
+    with pytest.raises(FigureError):
+        post.compliance_voltage(voltage, current, 1.3)
+
+
+# ------------------------------------------------------------------
+# Start-up figures
+# ------------------------------------------------------------------
+
+def startup_log(settled, regulated=20.0, peak=30.0):
+    lines = []
+    for lane in range(8):
+        lines += [f"startup_regulated_cold {lane} {regulated}", f"startup_regulated_hot {lane} 99.0",
+                  f"startup_settled {lane} {settled[lane]}",
+                  f"startup_peak {lane} {peak}"]
+    return "\n".join(lines)
+
+
+@pytest.fixture(autouse=True)
+def cold_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+
+
+def test_startup_worst_lane_and_peak():
+    settled = [20.0] * 8
+    settled[5] = 19.7
+    results = post.startup(startup_log(settled), ".")
+    assert results["error_pct"] == pytest.approx(1.5)
+    assert results["final_ua"] == pytest.approx(19.7)
+    assert results["peak_ratio"] == pytest.approx(1.5)
+
+
+def test_startup_zero_state_reference_fails():
+    with pytest.raises(FigureError):
+        post.startup(startup_log([0.01] * 8, regulated=0.01), ".")
+
+
+def test_startup_missing_lane_fails():
+    log = "\n".join(line for line in startup_log([20.0] * 8).splitlines() if line != "startup_peak 3 30.0")
+    with pytest.raises(FigureError):
+        post.startup(log, ".")
+
+
+# ------------------------------------------------------------------
+# Reading run logs
+# ------------------------------------------------------------------
+
+def test_figures_read(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("error_pct = 0.25\nfinal_ua = 19.9\n")
+    assert summary.read_figures(log, ["error_pct", "final_ua"]) == {"error_pct": 0.25, "final_ua": 19.9}
+
+
+@pytest.mark.parametrize("text", ["error_pct = 0.25\n", "error_pct = 0.25\nfinal_ua = nan\n",
+                                  "error_pct = 0.25\nfinal_ua = 19.9x\n",
+                                  "error_pct = 0.25\nfinal_ua = 19.9\nfinal_ua = 19.9\n"])
+def test_garbled_figures_fail(tmp_path, text):
+    log = tmp_path / "post.log"
+    log.write_text(text)
+    with pytest.raises(summary.RecordError):
+        summary.read_figures(log, ["error_pct", "final_ua"])
+
+
+def test_missing_run_fails(tmp_path):
+    for sample in (1, 3):
+        (tmp_path / "spec" / "trim_codes" / f"tt_sample_{sample}").mkdir(parents=True)
+    with pytest.raises(summary.RecordError, match="sample 2"):
+        summary.sample_runs(tmp_path, "trim_codes", ["tt"], 3)
+
+
+def test_runs_found_by_point(tmp_path):
+    for temp in ("-20.0", "100.0"):
+        for sample in (1, 2):
+            (tmp_path / "spec" / "startup_1us" / f"tt_temp_{temp}_vdd_1.08_sample_{sample}").mkdir(parents=True)
+    runs = summary.sample_runs(tmp_path, "startup_1us", ["tt"], 2, [(-20, 1.08), (100, 1.08)])
+    assert runs["tt", (100.0, 1.08), 2].name == "tt_temp_100.0_vdd_1.08_sample_2"
+
+
+def test_startup_takes_the_run_end(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "100")
+    results = post.startup(startup_log([20.0] * 8), ".")
+    assert results["regulated_ua"] == pytest.approx(99.0)
+
+
+def test_startup_other_temperature_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(FigureError):
+        post.startup(startup_log([20.0] * 8), ".")
