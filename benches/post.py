@@ -47,23 +47,8 @@ def line(log):
     return {"shift_pct": figures.shift_pct(lanes(log, "line_low"), lanes(log, "line_least"), lanes(log, "line_most"))}
 
 
-def run_end():
-    """The end of the temperature range that the run is at, as signoff gives it."""
-    text = os.environ.get("SIGNOFF_TEMP")
-    if text is None:
-        raise FigureError("SIGNOFF_TEMP unset")
-    try:
-        temperature = round(float(text))
-    except ValueError:
-        raise FigureError(f"unparsed SIGNOFF_TEMP {text!r}") from None
-    ends = {-20: "cold", 100: "hot"}
-    if temperature not in ends:
-        raise FigureError(f"the start-up bench solves -20 and 100 C only, not {text}")
-    return ends[temperature]
-
-
 def startup(log):
-    end = run_end()
+    end = figures.range_end(os.environ.get("SIGNOFF_TEMP"))
     settled = lanes(log, "startup_settled")
     regulated = lanes(log, f"startup_regulated_{end}")
     return {

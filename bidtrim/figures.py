@@ -96,6 +96,20 @@ def peak_ratio(peaks_ua, regulated_ua):
 # Trim characteristic, one current for each code
 # ------------------------------------------------------------------
 
+def range_end(temperature_text):
+    """'cold' or 'hot' for a run at -20 or 100 C, from signoff's SIGNOFF_TEMP."""
+    if temperature_text is None:
+        raise FigureError("SIGNOFF_TEMP unset")
+    try:
+        temperature = round(float(temperature_text))
+    except ValueError:
+        raise FigureError(f"unparsed SIGNOFF_TEMP {temperature_text!r}") from None
+    ends = {-20: "cold", 100: "hot"}
+    if temperature not in ends:
+        raise FigureError(f"a regulated solution is solved at -20 and 100 C only, not {temperature_text}")
+    return ends[temperature]
+
+
 def _trim_curve(currents_ua):
     return _values(currents_ua, "trim currents", count=CODES)
 

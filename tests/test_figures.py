@@ -220,3 +220,14 @@ def test_read_points_refuses_bad_logs(log, words):
 def test_series_reports_a_missing_lane():
     with pytest.raises(FigureError, match="missing index 1"):
         figures.series({0: 20.0, 2: 20.0}, 3, "lanes")
+
+
+def test_range_end_names_both_ends():
+    assert figures.range_end("-20") == "cold"
+    assert figures.range_end("100.0") == "hot"
+
+
+@pytest.mark.parametrize("text", [None, "", "cold", "27"])
+def test_range_end_refuses_other_input(text):
+    with pytest.raises(figures.FigureError):
+        figures.range_end(text)

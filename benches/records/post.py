@@ -29,23 +29,9 @@ def lanes(log, tag):
 # Start-up against the regulated point
 # ------------------------------------------------------------------
 
-def run_end():
-    """The end of the temperature range that the run is at, as signoff gives it."""
-    text = os.environ.get("SIGNOFF_TEMP")
-    if text is None:
-        raise FigureError("SIGNOFF_TEMP unset")
-    try:
-        temperature = round(float(text))
-    except ValueError:
-        raise FigureError(f"unparsed SIGNOFF_TEMP {text!r}") from None
-    ends = {-20: "cold", 100: "hot"}
-    if temperature not in ends:
-        raise FigureError(f"the start-up records solve -20 and 100 C only, not {text}")
-    return ends[temperature]
-
-
 def startup(log, folder):
-    regulated = lanes(log, f"startup_regulated_{run_end()}")
+    end = figures.range_end(os.environ.get("SIGNOFF_TEMP"))
+    regulated = lanes(log, f"startup_regulated_{end}")
     settled = lanes(log, "startup_settled")
     peak = lanes(log, "startup_peak")
     if np.any(regulated < REGULATED_FLOOR_UA):

@@ -69,31 +69,54 @@ The macro is built from five leaf cells and two hand-written levels above them.
 | startup | xschem leaf | replica npn leg that holds VG low until its diode conducts |
 | trim_array | xschem leaf | p3 and six binary-weighted PMOS bits with switches and inverters |
 | dist_mirror | xschem leaf | cascoded NMOS input mirror and nine cascoded PMOS outputs |
-| bandgap | cells/bandgap.spice | banba_core, error_amp and startup |
+| bandgap | cells/bandgap.spice, layout/bandgap.tcl | banba_core, error_amp and startup; the drawn core |
 | bidtrim | cells/bidtrim.spice | bandgap with AMP_OUT joined to VG, trim_array and dist_mirror |
 
 The leaf schematics are typed out by the script of the same name in cells/
 (`make schematics`) and netlisted by xschem with the kit's xschemrc
-(`make netlist`).
+(`make netlist`). The trim array and the distribution mirror stay schematic.
+
+## Drawn core
+
+The cell bandgap is drawn by layout/bandgap.tcl, a Magic script that `make
+layout` runs in batch to write build/layout/bandgap.gds (never committed). It
+places the kit's npn13G2 cells and the kit's Magic device generators and wires
+them with straight segments. The diodes form an 8 x 8 array with Q1 in the
+centre 2 x 2 and a ring of dummies, each cell's substrate ring contacted. The
+68 rppd units of R1, R2 and R3 stand in one row, R1 and R2 interleaved unit by
+unit, R3 in the centre and a dummy at each end. p1 and p2 are 192 unit fingers
+in A B B A columns with dummy columns, inside one n-well ring. The error
+amplifier's pair and load are interleaved A B B A, its source resistors A B B
+A, and the Miller capacitor is four plates. Magic leaves EXTBlock and the
+rhigh nSD out of its GDS, so layout/resistor_layers.py adds them. The drawn
+core is shown in doc/bandgap_layout.png (made by `make plot`).
+
+`make extracted` takes the extracted netlist that the rows simulate
+(build/bandgap.pex.spice). layout/rules.py measures LU.b and the wide-metal
+spacing rules on the built GDS (`make rules`).
 
 ## Use
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem and
-`signoff`, the project's sign-off tool. Python packages are listed in
-requirements.txt and installed into a venv by .ci/run.
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic,
+the kit's KLayout Python (named by PYTHON_EXE) and `signoff`, the project's
+sign-off tool. The Python packages of requirements.txt are installed into
+build/venv by the tests themselves.
 
 The main job, the production trim and power-up of the whole macro at the
 typical corner:
 
     make function
 
-The tests:
+The tests, which build the netlists, the drawn core and its extraction first:
 
     make test
 
-`make signoff` runs the whole sign-off, `signoff run signoff/bidtrim.toml`.
-Only SIGNOFF PASS, the last line of that run, is signed off; SIGNOFF OPEN means
-that all that failed is on the pending list.
+`make signoff` runs the whole sign-off of both configurations,
+`signoff run signoff/bandgap.toml` (the drawn core: DRC, LVS, extraction and
+its loop) and `signoff run signoff/bidtrim.toml` (the macro with the extracted
+core). Only SIGNOFF PASS, the last line of a run, is signed off; SIGNOFF OPEN
+means that all that failed is on the pending list, signoff/pending. Runs too
+long for CI are make targets recorded in doc/records.rst.
 
 ## Production trim
 
