@@ -23,40 +23,53 @@ test current. One production trim at 27 C and 1.20 V holds every output within
 
 ## Results
 
-Every figure below comes from the schematic: transistor-level netlists of the
-leaf cells with junction areas and estimated wire loads. None comes from an
-extracted layout yet.
+The figures below come from the two sign-off runs that .ci/run made on a clean
+clone of commit 8ef40b5 with an empty HOME, over the corners tt (1.20 V,
+27 C), slow_cold (ss, wcs passives, 1.08 V, -20 C) and fast_hot (ff, bcs
+passives, 1.32 V, 100 C). Where a row has mismatch samples, 30 fixed seeds were
+run. The source column says what was simulated: E+S is the extracted drawn
+core with the trim array and the distribution mirror as schematics, E the
+extracted core alone. The trim and matching rows of the specification are
+judged on the schematic of the blocks that stay schematic, with the core
+extracted as in every other row.
 
-The results below come from the `signoff run signoff/bidtrim.toml` that .ci/run
-made on a clean clone of commit 2ff5868, over the corners tt (1.20 V, 27 C),
-slow_cold (ss, wcs passives, 1.08 V, -20 C) and fast_hot (ff, bcs passives,
-1.32 V, 100 C). Where a row has mismatch samples, 30 fixed seeds were run.
+The sign-off runs and their wall times on 8 cores are listed below.
 
-| Row | Limit | Result over the run | Status |
+| Configuration | Kind | Last line | Wall time |
 |---|---|---|---|
-| function_typical | at most 5% | 0.35% at tt | met |
-| function_corners | at most 5% | 0.04 to 0.35% | met |
-| output_accuracy | at most 5% | 0.32 to 0.45% | met |
-| trim_step | 0.5 to 1.5% | 0.69 to 0.91% | met |
-| trim_monotonic | 0 steps | 0 in every sample | met |
-| trim_dnl | at most 0.5 LSB | 0.03 to 0.26 LSB | met |
-| trim_range | code 2 to 61 | 8.0 to 51.4 (mean -3 sigma to mean +3 sigma) | met |
-| output_matching | at most 1% | 0.31% at tt | met |
-| line_regulation | at most 2% | 0.13 to 0.30% | met |
-| loop_phase_margin | at least 50 deg | 83.4 to 83.9 deg | met |
-| startup_settling | at most 1% | 0 to 0.004% | met |
-| startup_not_stuck | at least 16 uA | 18.4 to 22.4 uA | met |
-| quiescent_current | at most 120 uA | 47.8 uA at tt | met |
-| model_agreement | at most 0.5% | no figure, the model is not built | open |
-| output_noise (stretch) | at most 0.1% | 0.137 to 0.143% | missed |
-| untrimmed_spread (stretch) | at most 0.02 | 0.0248 at tt | missed |
-| startup_regulated (project row) | at most 2 mV | 0.003 to 0.18 mV | met |
+| signoff/bandgap.toml | analog: DRC, LVS, extraction, core loop, layout fault | SIGNOFF PASS | 18 s |
+| signoff/bidtrim.toml | models: every row of the macro, start-up fault | SIGNOFF OPEN | 671 s |
 
-The planted fault startup_stuck was caught in the same run. The whole sign-off
-run took 332 s on 8 cores, and all of .ci/run 5 min 46 s.
+All of .ci/run took 12 min 1 s. The rows of signoff/bidtrim.toml and the one
+row of signoff/bandgap.toml are given below.
 
-Rows that are not met, and parts that are not built yet, are listed in
-signoff/pending, which CI prints.
+| Row | Limit | Result over the run | Source | Status |
+|---|---|---|---|---|
+| function_typical | at most 5% | 0.35% at tt | E+S | met |
+| function_corners | at most 5% | 0.06 to 0.35% | E+S | met |
+| output_accuracy | at most 5% | 0.32 to 0.44% | E+S | met |
+| trim_step | 0.5 to 1.5% | 0.68 to 0.91% | E+S | met |
+| trim_monotonic | 0 steps | 0 in every sample | E+S | met |
+| trim_dnl | at most 0.5 LSB | 0.02 to 0.19 LSB | E+S | met |
+| trim_range | code 2 to 61 | 9.3 to 54.4 (mean -3 sigma to mean +3 sigma) | E+S | met |
+| output_matching | at most 1% | 0.32% at tt | E+S | met |
+| line_regulation | at most 2% | 0.13 to 0.30% | E+S | met |
+| loop_phase_margin | at least 50 deg | 82.7 to 83.2 deg | E+S | met |
+| core_phase_margin | at least 50 deg | 82.7 to 83.2 deg | E | met |
+| startup_settling | at most 1% | 0.001 to 0.016% | E+S | met |
+| startup_not_stuck | at least 16 uA | 18.4 to 22.4 uA | E+S | met |
+| quiescent_current | at most 120 uA | 47.8 uA at tt | E+S | met |
+| model_agreement | at most 0.5% | no figure, the model is not built | | open |
+| output_noise (stretch) | at most 0.1% | 0.137 to 0.143% | E+S | missed |
+| untrimmed_spread (stretch) | at most 0.02 | 0.0269 at tt | E+S | missed |
+| startup_regulated (project row) | at most 2 mV | 0.007 to 0.19 mV | E+S | met |
+| startup_overshoot (project row) | at most 1.5 | up to 5.5 | E+S | missed |
+| amp_offset (project row) | at most 0.6 mV | 1.96 mV sigma at tt | E+S | missed |
+
+DRC, LVS and extraction of the drawn core passed in the same run, and both
+planted faults were caught: q2_emitter_open failed LVS and startup_stuck
+failed startup_regulated. Rows that are not met, and parts that are not built
+yet, are listed in signoff/pending, which CI prints.
 
 ## Blocks
 
