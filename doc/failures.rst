@@ -225,3 +225,16 @@ With the extracted core, 2 of 30 mismatch samples of the outputs bench at tt
 failed every operating-point method. The operating-point hints of the lane
 bench were extended to the error amplifier's inner nodes and VQ2, named as in
 the extracted netlist, and all 30 samples converge.
+
+20. Wrong operating points in the trimmed bench under mismatch
+--------------------------------------------------------------
+
+In the recorded run function_seeds on the extracted core, seed 30 read 61% at
+tt and 71% at fast_hot in the trimmed bench, while the same seed's power-up
+transient settled within 3.6%. One point of the nine (27 C or -20 C at
+1.32 V) read 6 to 8 uA where its neighbours read 20 uA: its operating point
+failed direct Newton, gmin and source stepping, and ngspice's transient
+operating point that followed ended on a wrong state without an error. The
+bench reads each point from a fresh operating point. This is not mended yet:
+the trimmed bench still has to carry the solution from a converged point, as
+the start-up bench does, or reject a point that fell back.

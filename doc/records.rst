@@ -9,9 +9,8 @@ The runs below are too long for CI. Each is a make target of
 benches/records/records.mk that runs ``signoff sim`` on the records
 configuration benches/records/records.toml, which includes the sign-off
 configuration and adds the crossing corners and the record benches. Every
-figure comes from the schematic: transistor-level netlists of the leaf cells
-with junction areas and estimated wire loads, as in CI. None comes from an
-extracted layout or the model.
+figure comes from the extracted drawn core with the trim array and the
+distribution mirror as schematics (E+S), as in CI. None comes from the model.
 
 Mismatch samples use ngspice seeds 1 to 30 (sample N runs with
 ``.option seed=N``, the draw that signoff makes when no ``--seed`` is given).
@@ -22,10 +21,9 @@ cells, decks and configurations before its runs, and its summary
 files changed while it ran. A row that misses is printed as missed and does
 not stop the target.
 
-The records below were made on commit f50fbf3 in a fresh clone with the
-records' own files added, which is what "with uncommitted changes" refers to.
-The error amplifier and the start-up were being redesigned in the working copy
-at the time, so these records hold the committed design only.
+The records below were made on commit f71fee2 in a fresh clone, on 8 cores
+(``JOBS=8``), one target after the other. Earlier records of the schematic
+core before it was drawn (commit f50fbf3) are replaced by these.
 
 1. Crossings
 ------------
@@ -112,10 +110,10 @@ source supplies, so the ammeter still reads the output alone.
 The run is listed below.
 
 ======== ==================================
-Command  ``make compliance_sweep``
-Commit   f50fbf3 with uncommitted changes
-Date     2026-12-25, 15:42 UTC
-Wall     0.2 min on 2 cores
+Command  ``make compliance_sweep JOBS=8``
+Commit   f71fee2
+Date     2026-12-25, 17:17 UTC
+Wall     0.6 min on 8 cores
 Result   every output swept at each corner
 ======== ==================================
 
@@ -138,8 +136,8 @@ operating voltage there.
 3. Start-up over mismatch seeds
 -------------------------------
 
-Each sample is judged against its own regulated operating point, solved in the
-same run with the nodes preset to the normal state. The error is taken 20 us
+Each sample is judged against its own regulated solution, found in the same
+run by a temperature sweep from 27 C to the run's end of the range. The error is taken 20 us
 after the supply reaches its final value, and the peak is the largest output
 current over the transient (from the start of the dip for the brown-out) as a
 ratio to the same output's regulated current. The 10 us ramp runs at the three
@@ -147,19 +145,55 @@ sign-off corners, and the 1 us ramp, the 1 ms ramp and the brown-out (1 us
 edges into and out of 0.5 V, held for 5 us after the macro has settled) at tt,
 each at -20 and 100 C, 1.08 and 1.32 V.
 
-The full run has not been made yet. Its command is ``make startup_seeds``,
-and it takes about 35 min on 2 cores (about 13 s a run for the 1 ms ramp and
-3 to 6 s for the others).
+The full run is listed below.
 
-A 3-seed trial on the working copy of 2026-12-25, 14:26 UTC (commit f50fbf3
-with an uncommitted error amplifier) ran every event and is not a record. In
-one of its 72 runs (fast_hot, -20 C, 1.32 V, seed 2) the regulated operating
-point was not found: direct Newton, gmin and source stepping failed and the
-transient operating point settled in the zero state at 0.0002 uA a lane, while
-the same run's power-up settled at 22.5 uA. Such a run has no reference, so the
-summary lists it as not judged and the target fails. The peaks of that trial
-reached 5.3 times the regulated current on the 10 us ramp (fast_hot, -20 C)
-and 7.1 times on the 1 us ramp (tt, -20 C, 1.32 V).
+======== ==============================================
+Command  ``make startup_seeds JOBS=8``
+Commit   f71fee2
+Date     2026-12-25, 17:53 UTC
+Wall     47.2 min on 8 cores
+Result   720 samples judged, 2 miss 1%
+======== ==============================================
+
+The worst figures over the 30 samples of each event, corner, temperature and
+supply are given below. The peak is the largest output current over the
+transient as a ratio to the regulated current.
+
+======== ========= ====== ====== ========= ========= ====== =======
+Event    Corner    Temp   Supply Worst err Least     Peak   Miss 1%
+======== ========= ====== ====== ========= ========= ====== =======
+10 us    tt        -20 C  1.08 V 0.005%    19.11 uA  4.66   0
+10 us    tt        -20 C  1.32 V 0.002%    18.96 uA  5.01   0
+10 us    tt        100 C  1.08 V 0.010%    18.87 uA  1.30   0
+10 us    tt        100 C  1.32 V 0.018%    18.78 uA  1.56   0
+10 us    slow_cold -20 C  1.08 V 0.009%    17.49 uA  5.56   0
+10 us    slow_cold -20 C  1.32 V 0.066%    17.38 uA  5.98   0
+10 us    slow_cold 100 C  1.08 V 0.017%    17.30 uA  1.71   0
+10 us    slow_cold 100 C  1.32 V 1.160%    17.23 uA  2.05   1
+10 us    fast_hot  -20 C  1.08 V 0.382%    21.20 uA  3.74   0
+10 us    fast_hot  -20 C  1.32 V 3.838%    20.99 uA  4.05   1
+10 us    fast_hot  100 C  1.08 V 0.015%    20.91 uA  1.00   0
+10 us    fast_hot  100 C  1.32 V 0.459%    20.86 uA  1.04   0
+1 us     tt        -20 C  1.08 V 0.008%    19.11 uA  4.22   0
+1 us     tt        -20 C  1.32 V 0.003%    18.96 uA  4.45   0
+1 us     tt        100 C  1.08 V 0.011%    18.87 uA  2.22   0
+1 us     tt        100 C  1.32 V 0.017%    18.78 uA  2.57   0
+1 ms     tt        -20 C  1.08 V 0.001%    19.11 uA  2.86   0
+1 ms     tt        -20 C  1.32 V 0.001%    18.96 uA  2.91   0
+1 ms     tt        100 C  1.08 V 0.001%    18.87 uA  1.01   0
+1 ms     tt        100 C  1.32 V 0.021%    18.78 uA  1.01   0
+brownout tt        -20 C  1.08 V 0.002%    19.11 uA  3.34   0
+brownout tt        -20 C  1.32 V 0.001%    18.96 uA  3.44   0
+brownout tt        100 C  1.08 V 0.002%    18.87 uA  2.05   0
+brownout tt        100 C  1.32 V 0.020%    18.78 uA  2.23   0
+======== ========= ====== ====== ========= ========= ====== =======
+
+No sample stayed in the zero state: the least settled current is 17.2 uA, above
+the 16 uA of startup_not_stuck. Two samples miss 1% at 20 us after the ramp,
+one at slow_cold (100 C, 1.32 V, 1.16%) and one at fast_hot (-20 C, 1.32 V,
+3.84%); neither has been looked into yet. The peaks reach 6 times the
+regulated current at -20 C, the overshoot that the project row
+startup_overshoot holds.
 
 4. Production trim over mismatch seeds
 --------------------------------------
@@ -169,12 +203,35 @@ trimmed bench (the same code over -20 to 100 C and 1.08 to 1.32 V) run over 30
 samples at each sign-off corner. The worst output error against 20 uA is kept
 for each sample.
 
-The full run has not been made yet. Its command is ``make function_seeds``,
-and it takes about 10 min on 2 cores.
+The full run is listed below.
 
-A 3-seed trial on commit f50fbf3, with netlists built from the committed
-cells, gave a worst error of 0.92% for function and 1.17% for trimmed, with no
-sample above 5%. It is a trial and not a record.
+======== ==============================================
+Command  ``make function_seeds JOBS=8``
+Commit   f71fee2
+Date     2026-12-25, 17:17 UTC
+Wall     31.5 min on 8 cores
+Result   180 samples, 2 miss 5%
+======== ==============================================
+
+The worst error of each sample is summarised below.
+
+======== ========= ======= ======= ======= ===========
+Bench    Corner    Max     Mean    Sigma   Miss 5%
+======== ========= ======= ======= ======= ===========
+function tt        1.25%   0.77%   0.22%   0
+function slow_cold 2.02%   1.00%   0.37%   0
+function fast_hot  3.64%   1.05%   0.62%   0
+trimmed  tt        61.20%  3.21%   10.96%  1 (seed 30)
+trimmed  slow_cold 2.03%   1.17%   0.37%   0
+trimmed  fast_hot  70.57%  3.52%   12.67%  1 (seed 30)
+======== ========= ======= ======= ======= ===========
+
+Both misses are seed 30, whose power-up transient settles within 3.6%. In
+each, one of the nine points of the trimmed bench (tt at -20 C and 1.32 V,
+fast_hot at 27 C and 1.32 V) read 6 to 8 uA while its neighbours read 20 uA:
+the operating point failed every method and ngspice's transient operating
+point ended on a wrong state without an error (design failure 20). Without
+that seed the trimmed bench's worst error is 2.0%.
 
 5. Trim bit weights
 -------------------
@@ -189,10 +246,10 @@ takes its bit-weight sigma from that file.
 The full run is listed below.
 
 ======== ==============================================
-Command  ``make trim_seeds``
-Commit   f50fbf3 with uncommitted changes
-Date     2026-12-25, 15:28 UTC
-Wall     12.6 min on 2 cores
+Command  ``make trim_seeds JOBS=8``
+Commit   f71fee2
+Date     2026-12-25, 17:49 UTC
+Wall     3.8 min on 8 cores
 Result   90 of 90 runs measured
 ======== ==============================================
 
@@ -202,10 +259,10 @@ with the mean step of the array.
 ========= ======== ============= ============= ============= ============= ============== ==============
 Corner    Step     Bit 0         Bit 1         Bit 2         Bit 3         Bit 4          Bit 5
 ========= ======== ============= ============= ============= ============= ============== ==============
-tt        0.159 uA 0.999, 0.0089 2.000, 0.0106 3.996, 0.0174 8.003, 0.0235 16.006, 0.0323 31.996, 0.0415
-slow_cold 0.145 uA 0.998, 0.0101 2.000, 0.0121 3.996, 0.0200 8.003, 0.0268 16.007, 0.0369 31.996, 0.0472
-fast_hot  0.174 uA 0.999, 0.0077 2.000, 0.0091 3.996, 0.0148 8.002, 0.0201 16.005, 0.0277 31.996, 0.0357
+tt        0.156 uA 1.002, 0.0106 2.002, 0.0156 3.998, 0.0202 7.998, 0.0201 15.996, 0.0307 32.003, 0.0340
+slow_cold 0.143 uA 1.003, 0.0119 2.002, 0.0178 3.998, 0.0229 7.998, 0.0229 15.995, 0.0349 32.005, 0.0388
+fast_hot  0.171 uA 1.002, 0.0094 2.001, 0.0132 3.999, 0.0172 7.998, 0.0172 15.997, 0.0260 32.003, 0.0290
 ========= ======== ============= ============= ============= ============= ============== ==============
 
 Each cell gives the mean and then the sigma, in LSB. The largest sigma is that
-of bit 5 at slow_cold, 0.047 LSB.
+of bit 5 at slow_cold, 0.039 LSB.
