@@ -238,3 +238,9 @@ operating point that followed ended on a wrong state without an error. The
 bench reads each point from a fresh operating point. This is not mended yet:
 the trimmed bench still has to carry the solution from a converged point, as
 the start-up bench does, or reject a point that fell back.
+
+In the recorded run crossings, the trim bench failed in the same way for
+seed 30 at ss_bcs_cold (61 of 64 codes) and ff_wcs_hot_low (7 codes). There
+the transient operating points ended near the right state but short of it, so
+the readings scatter by up to 0.3 uA and trim_monotonic and trim_dnl miss for
+that sample alone. This is not mended yet either.

@@ -53,12 +53,19 @@ The sf and fs corners are run at 27 C and 1.20 V only.
 The full run is listed below.
 
 ======== ==============================================
-Command  ``make crossings``
-Commit   f50fbf3 with uncommitted changes
-Date     2026-12-25, 14:37 UTC
-Wall     51.7 min on 2 cores
-Result   45 met, 5 stretch rows missed, 5 not measured
+Command  ``make crossings JOBS=8``
+Commit   f71fee2
+Date     2026-12-25, 18:40 UTC
+Wall     about 60 min of runs on 8 cores, in two parts
+Result   47 met, 13 missed, 5 stretch rows missed
 ======== ==============================================
+
+The target was stopped after the runs without mismatch at fs, when the machine
+session that ran it ended. Its last step (the trim and outputs benches at fs
+over the 30 samples, 4 min) was then run again by hand with the command that
+the target uses, in the same clone and on the same commit, and the summary was
+made from the complete set of run folders. The summary's own wall figure
+(72 min) counts the time between the two parts.
 
 The worst figure of each row at each crossing is given below, against the
 limit of that row. Rows with samples give the worst sample, or the statistic
@@ -67,35 +74,35 @@ that the row names.
 ================= ============ =========== ============== ============== ======== =========
 Row               Limit        ss_bcs_cold ff_bcs_hot_low ff_wcs_hot_low sf       fs
 ================= ============ =========== ============== ============== ======== =========
-line_regulation   <= 2 %       0.163       0.296          0.273          0.203    0.209
-loop_phase_margin >= 50 deg    80.5        81.4           84.7           83.6     84.2
-startup_settling  <= 1 %       0           0              0.0016         0        0.0005
+line_regulation   <= 2 %       0.163       0.302          0.282          0.203    0.202
+loop_phase_margin >= 50 deg    79.6        80.6           84.0           82.9     83.4
+startup_settling  <= 1 %       0.0081      0.0031         0.0075         0.0079   0.0099
 startup_not_stuck >= 16 uA     22.21       22.35          18.50          20.16    20.15
-startup_regulated <= 2 mV      0.222       0.174          0.070          0.139    0.222
-trim_step         0.5 to 1.5 % 0.836       0.814          0.674          0.749    no figure
-trim_monotonic    0 steps      0           0              0              0        no figure
-trim_dnl          <= 0.5 LSB   0.246       0.198          0.210          0.233    no figure
-trim_range        code 2 to 61 no figure   8.0            52.2           19.8     no figure
-output_matching   <= 1 %       0.329       0.275          0.292          0.316    0.314
-untrimmed_spread  <= 0.02      0.0206      0.0260         0.0267         0.0242   0.0254
+startup_regulated <= 2 mV      0.229       0.167          0.080          0.144    0.229
+startup_overshoot <= 1.5       4.81        3.77           3.87           4.94     2.81
+trim_step         0.5 to 1.5 % 0.820       0.800          0.668          0.735    0.733
+trim_monotonic    0 steps      7           0              0              0        0
+trim_dnl          <= 0.5 LSB   2.95        0.144          0.807          0.171    0.168
+trim_range        code 2 to 61 10.1        9.3            55.4           20.6     20.2
+output_matching   <= 1 %       0.332       0.278          0.295          0.320    0.317
+amp_offset        <= 0.6 mV    1.60        1.93           2.06           1.90     2.02
+untrimmed_spread  <= 0.02      0.0222      0.0284         0.0292         0.0262   0.0275
 ================= ============ =========== ============== ============== ======== =========
 
-untrimmed_spread is a stretch row and misses at every crossing, as it does at
-the sign-off corners.
+Every row now has a figure at every crossing. startup_overshoot and amp_offset
+miss at every crossing as they do at the sign-off corners, and untrimmed_spread
+is a stretch row that misses everywhere.
 
-The five rows without a figure are failures of the trim bench's operating
-point under mismatch. At fs, seed 4 failed on 32 of the 64 codes and seed 29
-on one code, both at the corner and at 27 C and 1.20 V. At ss_bcs_cold, seed 21
-failed on 4 codes at 27 C and 1.20 V. In each failed code ngspice fell through
-gmin and source stepping to a transient operating point that stopped on
-"timestep too small", and such a run took about 8 min against 15 s for a
-converged one. No sample at the sign-off corners fails in this way, so CI does
-not see it.
-
-An earlier attempt on the working copy of the same time, whose error amplifier
-had uncommitted changes, was stopped during the trim bench at ss_bcs_cold
-after 7 min. Seed 1 had lost its operating point on 9 of 45 codes and seed 3 on
-3 of 60.
+The misses of trim_monotonic and trim_dnl come from seed 30 alone, at
+ss_bcs_cold and ff_wcs_hot_low. In that sample the trim bench's operating
+point fell through gmin and source stepping to a transient operating point on
+61 of the 64 codes at ss_bcs_cold and on 7 at ff_wcs_hot_low, and a transient
+operating point stops before the loop has settled to the bench's tolerance.
+The readings of seed 30 at ss_bcs_cold scatter by up to 0.3 uA about a straight
+line (code 1 reads below code 0), while every other sample at that crossing
+converged on every code and meets both rows. It is the same failure as the
+trimmed bench's seed 30 in the function_seeds record, and stays listed as an
+open item of the benches, not of the trim array.
 
 2. Output compliance
 --------------------
