@@ -10,8 +10,9 @@ CROSSING_CORNERS := ss_bcs_cold ff_bcs_hot_low ff_wcs_hot_low sf fs
 STARTUP_AT       := --at temp=-20,100 --at vdd=1.08,1.32
 SUMMARY          := $(PYTHON) benches/records/summary.py
 
-# a reduced run never overwrites the committed bit weights
-TRIM_CSV := $(if $(filter $(RECORD_SEEDS),$(SEEDS)),doc/records,build/records)/trim_bit_weights.csv
+# a reduced run never overwrites the committed per-seed files
+SEED_CSV := $(if $(filter $(RECORD_SEEDS),$(SEEDS)),doc/records,build/records)
+TRIM_CSV := $(SEED_CSV)/trim_bit_weights.csv
 
 # signoff sim exits 1 when a row misses or has no figure; the summary tells
 # the two apart, so only a higher status stops the recipe.
@@ -22,9 +23,9 @@ RECORD_SIM = signoff sim $(RECORDS_CONFIG) -j $(JOBS)
 # digest of what the runs read, so a netlist rebuilt during a record fails it.
 RECORD_STAMP = $(SUMMARY) stamp build/records/$@.started
 
-.PHONY: records crossings startup_seeds function_seeds trim_seeds compliance_sweep
+.PHONY: records crossings startup_seeds function_seeds trim_seeds outputs_seeds compliance_sweep
 
-records: crossings compliance_sweep startup_seeds function_seeds trim_seeds
+records: crossings compliance_sweep startup_seeds function_seeds trim_seeds outputs_seeds
 
 build/records:
 	mkdir -p $@
@@ -83,6 +84,19 @@ trim_seeds: netlist | build/records
 	$(RECORD_SIM) trim_codes --corner $(SIGNOFF_CORNERS) --samples $(SEEDS) \
 	  --out build/records_trim_seeds; test $$? -le 1
 	$(SUMMARY) trim_seeds build/records_trim_seeds --seeds $(SEEDS) --corners $(SIGNOFF_CORNERS) --csv $(TRIM_CSV) \
+	  --command "make $@ SEEDS=$(SEEDS)" --started build/records/$@.started --output build/records/$@.txt
+
+# ------------------------------------------------------------------
+# Untrimmed outputs and offset over mismatch seeds
+# ------------------------------------------------------------------
+
+outputs_seeds: netlist | build/records
+	$(RECORD_STAMP)
+	rm -rf build/records_outputs_seeds
+	$(RECORD_SIM) outputs --corner $(SIGNOFF_CORNERS) --samples $(SEEDS) \
+	  --out build/records_outputs_seeds; test $$? -le 1
+	$(SUMMARY) outputs_seeds build/records_outputs_seeds --seeds $(SEEDS) --corners $(SIGNOFF_CORNERS) \
+	  --csv $(SEED_CSV)/outputs_seeds.csv \
 	  --command "make $@ SEEDS=$(SEEDS)" --started build/records/$@.started --output build/records/$@.txt
 
 # ------------------------------------------------------------------

@@ -149,6 +149,22 @@ def test_garbled_figures_fail(tmp_path, text):
         summary.read_figures(log, ["error_pct", "final_ua"])
 
 
+def test_output_currents_in_lane_order(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"output_point {lane} {20 + lane / 10}\n" for lane in (7, 6, 5, 4, 3, 2, 1, 0)))
+    assert summary.output_currents(log) == pytest.approx([20 + lane / 10 for lane in range(8)])
+
+
+@pytest.mark.parametrize("lanes, extra", [(range(7), ""), (range(8), "output_point 3 19.0\n"),
+                                          (range(8), "output_point 8x 19.0\n"),
+                                          (range(8), "output_point 8 nan\n")])
+def test_garbled_output_currents_fail(tmp_path, lanes, extra):
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"output_point {lane} 20.0\n" for lane in lanes) + extra)
+    with pytest.raises(summary.RecordError):
+        summary.output_currents(log)
+
+
 def test_missing_run_fails(tmp_path):
     for sample in (1, 3):
         (tmp_path / "spec" / "trim_codes" / f"tt_sample_{sample}").mkdir(parents=True)
