@@ -143,6 +143,7 @@ TARGET_FILES = {
     "startup_seeds": ["benches/records/startup_*.spice", "benches/records/post.py"],
     "function_seeds": ["benches/macro.py", "benches/function.py", "benches/trimmed.py"],
     "trim_seeds": ["benches/trim.spice", "benches/records/post.py"],
+    "outputs_seeds": ["benches/outputs.spice", "benches/post.py"],
     "compliance_sweep": ["benches/records/compliance.spice", "benches/records/post.py"],
 }
 
