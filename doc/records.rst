@@ -273,3 +273,37 @@ fast_hot  0.171 uA 1.002, 0.0094 2.001, 0.0132 3.999, 0.0172 7.998, 0.0172 15.99
 
 Each cell gives the mean and then the sigma, in LSB. The largest sigma is that
 of bit 5 at slow_cold, 0.039 LSB.
+
+6. Untrimmed outputs over mismatch seeds
+----------------------------------------
+
+The outputs bench (eight outputs at code 32 and the op-amp input difference at
+the taps) runs over 30 samples at each sign-off corner. Each sample's mean
+current, tap offset and eight outputs are kept in doc/records/
+outputs_seeds.csv, which the target writes, and the production trim report
+takes from it the sigmas of the untrimmed current, of the offset and of the
+mirror ratios.
+
+The run is listed below.
+
+======== ==============================================
+Command  ``make outputs_seeds JOBS=3``
+Commit   d325ba7
+Date     2026-12-25, 20:02 UTC
+Wall     0.7 min on 3 cores
+Result   90 of 90 runs measured
+======== ==============================================
+
+The spread over the 30 samples is given below. The output sigma is the
+sigma/mean of the eight outputs within one sample, averaged over the samples.
+
+========= ========= ============ ============= ============
+Corner    Mean      Mean sigma   Offset sigma  Output sigma
+========= ========= ============ ============= ============
+tt        20.165 uA 2.69%        1.96 mV       0.32%
+slow_cold 18.403 uA 2.28%        1.67 mV       0.36%
+fast_hot  22.351 uA 3.10%        2.21 mV       0.28%
+========= ========= ============ ============= ============
+
+The tt figures repeat those of the sign-off run (untrimmed_spread 2.69%,
+amp_offset 1.96 mV, output_matching 0.32%), as they must with the same seeds.
