@@ -8,7 +8,7 @@ PYTHON   ?= python3
 NETLISTS := $(LEAVES:%=build/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist schematics layout extracted plot rules test function signoff clean
+.PHONY: all netlist schematics layout extracted plot rules test function signoff datasheet clean
 
 all: netlist layout extracted
 
@@ -93,6 +93,28 @@ function: netlist
 signoff: netlist layout
 	signoff run signoff/bandgap.toml
 	signoff run signoff/bidtrim.toml
+
+# ------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------
+
+DATASHEET_CONFIG  := benches/datasheet/datasheet.toml
+DATASHEET_CORNERS := tt,slow_cold,fast_hot
+DATASHEET_PLOT    := $(VENV)/bin/python benches/datasheet/plot.py
+DATASHEET_SIM     := signoff sim $(DATASHEET_CONFIG) -j 2
+
+# The core's loop row can miss without spoiling its curve, so that run may
+# exit 1; the plot script refuses any run that left no data or an error line.
+datasheet: netlist layout extracted $(VENV)/done
+	rm -rf build/datasheet
+	$(DATASHEET_PLOT) stamp build/datasheet
+	$(DATASHEET_SIM) sweeps trim_curve --corner $(DATASHEET_CORNERS) --out build/datasheet/corners
+	$(DATASHEET_SIM) powerup --corner tt --at temp=-20,100 --at vdd=1.08,1.32 --out build/datasheet/powerup
+	$(DATASHEET_SIM) noise_extracted --corner tt --out build/datasheet/noise_extracted
+	$(DATASHEET_SIM) noise_schematic --corner tt --schematic --out build/datasheet/noise_schematic
+	signoff sim signoff/bandgap.toml -j 2 loop --corner $(DATASHEET_CORNERS) --out build/datasheet/core_loop; \
+	  test $$? -le 1
+	$(DATASHEET_PLOT) plot build/datasheet doc
 
 clean:
 	rm -rf build

@@ -1,0 +1,43 @@
+* schematic_lanes.spice   macro with eight lane loads, schematic net names
+
+.include ../../cells/bidtrim.spice
+.include ../cml_tail.spice
+
+xdut vdd 0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 o7 o6 o5 o4 o3 o2 o1 o0 itest bidtrim
+
+vsense0 o0 bias0 0
+vsense1 o1 bias1 0
+vsense2 o2 bias2 0
+vsense3 o3 bias3 0
+vsense4 o4 bias4 0
+vsense5 o5 bias5 0
+vsense6 o6 bias6 0
+vsense7 o7 bias7 0
+vlane lane_vdd 0 {vdd}
+xlane0 bias0 lane_vdd 0 cml_tail
+xlane1 bias1 lane_vdd 0 cml_tail
+xlane2 bias2 lane_vdd 0 cml_tail
+xlane3 bias3 lane_vdd 0 cml_tail
+xlane4 bias4 lane_vdd 0 cml_tail
+xlane5 bias5 lane_vdd 0 cml_tail
+xlane6 bias6 lane_vdd 0 cml_tail
+xlane7 bias7 lane_vdd 0 cml_tail
+
+* Normal operating state, a hint for the operating point only. Without the
+* inner nodes of the loop and the mirror, most operating points fall back to
+* source stepping and take ten times as long. The diode and bias levels move
+* with the corner's supply, which stands for its temperature here: the corners
+* pair 1.08 V with -20 C and 1.32 V with 100 C. The levels are those of
+* benches/lanes.spice, on the hierarchical names of the core's schematic,
+* because ngspice stops on a nodeset whose net the netlist lacks.
+.nodeset v(xdut.vg)={vdd-0.455+0.6*(vdd-1.2)} v(xdut.iref)={0.415-0.16*(vdd-1.2)}
++ v(xdut.xbg.va)={0.658-0.7*(vdd-1.2)} v(xdut.xbg.vb)={0.658-0.7*(vdd-1.2)}
++ v(xdut.xbg.va_tap)={0.535-0.57*(vdd-1.2)} v(xdut.xbg.vb_tap)={0.535-0.57*(vdd-1.2)}
++ v(xdut.xbg.vq2)={0.603-0.8*(vdd-1.2)}
++ v(xdut.xbg.xstart.x)={0.622-0.85*(vdd-1.2)} v(xdut.xbg.xstart.s)=0.02
++ v(xdut.xbg.xamp.d1)={vdd-0.349+0.55*(vdd-1.2)} v(xdut.xbg.xamp.d2)={vdd-0.349+0.55*(vdd-1.2)}
++ v(xdut.xbg.xamp.nz)={vdd-0.349+0.55*(vdd-1.2)}
++ v(xdut.xbg.xamp.tail)=0.25 v(xdut.xbg.xamp.s1)=0.36 v(xdut.xbg.xamp.s2)=0.36
++ v(xdut.xbg.xamp.nb)={0.22-0.45*(vdd-1.2)} v(xdut.xbg.xamp.zero)=0.01 v(xdut.xbg.xamp.lift)={vdd}
++ v(xdut.xdist.ngate)={0.363-0.3*(vdd-1.2)} v(xdut.xdist.pgate)={vdd-0.513+0.4*(vdd-1.2)}
++ v(xdut.xdist.pcascode)={vdd-0.677+0.4*(vdd-1.2)}
