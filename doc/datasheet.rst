@@ -1,0 +1,389 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst   bidtrim trimmed bias-current macro
+.. ------------------------------------------------------------------
+
+bidtrim: trimmed 8 x 20 uA bias-current macro
+=============================================
+
+1. Description
+--------------
+
+bidtrim is a bias-current hard macro for the SerDes lanes of an optical-link
+transceiver on IHP SG13G2. It delivers eight 20 uA currents into the lanes'
+CML tail diodes and one replica current for production test. After a one-point
+trim at 27 C and 1.20 V every output stays within 5% of 20 uA from -20 to
+100 C and from 1.08 to 1.32 V. Every device is a thin-oxide sg13_lv transistor
+or a kit passive.
+
+The reference is a Banba current-mode bandgap. One two-stage Miller op-amp
+forces the two diode nodes equal, so each of the matched branch PMOS carries
+a PTAT current VT ln(8)/R3 and a CTAT current Vf/R2. R2/R3 is chosen so that
+the rising rppd resistance cancels in the output current. A start-up circuit
+holds the loop out of its zero state until a replica diode conducts. A 6-bit
+binary-weighted PMOS trim array copies the branch current into the reference
+current IREF, and a cascoded PMOS distribution mirror turns IREF into the
+outputs.
+
+The macro has no logic. The trim pins are static CMOS levels from the SoC's
+fuse or register bank, so there is no logic testbench, reset test or digital
+implementation flow for it.
+
+2. Block diagram
+----------------
+
+The drawn core (cell bandgap) holds the Banba core, the op-amp and the
+start-up. The trim array and the distribution mirror are delivered as
+schematics.
+
+::
+
+                VDD
+      +----------+----------+---------------------+
+      p1         p2         p3 + trim_array <---- TRIM5..TRIM0
+      |VA        |VB        |IREF
+    Q1x4 R1   R3 R2         +---> dist_mirror ---> IOUT7..IOUT0, ITEST
+      |  Q2x32   |
+     VSS         VSS
+    tap of R1 --> error_amp INN -+
+    tap of R2 --> error_amp INP -+--> AMP_OUT == VG (gates of p1, p2, p3, trim) <-- startup
+
+3. Pins
+-------
+
+The pins of the top cell bidtrim are listed below.
+
+========== ========= ==========================================================
+Pin        Direction Function
+========== ========= ==========================================================
+VDD        supply    1.08 to 1.32 V
+VSS        ground    substrate and analog ground
+TRIM5..0   input     static trim code, 0 to 63; each bit adds 2^k LSB to IREF
+IOUT7..0   output    20 uA sourced into a lane's CML tail diode
+ITEST      output    replica of IOUT, forced to 0.60 V by the tester during trim
+========== ========= ==========================================================
+
+ITEST is left open in the application, where it draws no current.
+
+4. Operating conditions
+-----------------------
+
+The macro is specified under the conditions below.
+
+==================================== ============================ =========
+Parameter                            Range                        Unit
+==================================== ============================ =========
+Supply VDD                           1.08 to 1.32                 V
+Junction temperature                 -20 to 100                   C
+Trim pin levels                      VSS or VDD, static            
+Output voltage, IOUT and ITEST       0 to VDD - 0.45              V
+ITEST during trim                    forced to 0.60 V, 27 C, 1.20 V
+Lane load                            CML tail diode, 150 fF route
+==================================== ============================ =========
+
+5. Electrical characteristics
+-----------------------------
+
+The table below gives the minimum, typical and maximum over the sign-off
+corners tt (1.20 V, 27 C), slow_cold (ss, wcs passives, 1.08 V, -20 C) and
+fast_hot (ff, bcs passives, 1.32 V, 100 C), with 30 mismatch samples where a
+row says so. The source column says what was simulated. E+S is the extracted
+drawn core with the trim array and distribution mirror as schematics, E the
+extracted core alone, S the schematic, and M the Python error model. The run
+column names the run that gave the figures (section 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 9 9 9 7 6 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - Output error after trim
+     - -20 to 100 C, 1.08 to 1.32 V, code picked at 27 C and 1.20 V
+     -
+     - 0.35
+     - 0.44
+     - %
+     - E+S
+     - CI
+   * - Output error after trim, 30 samples
+     - each sample trimmed, then powered up at the corner
+     -
+     - 0.77
+     - 3.64
+     - %
+     - E+S
+     - R4
+   * - Trim step
+     - 30 samples
+     - 0.68
+     -
+     - 0.91
+     - %
+     - E+S
+     - CI
+   * - Trim DNL
+     - 30 samples
+     -
+     -
+     - 0.19
+     - LSB
+     - E+S
+     - CI
+   * - Code at 20 uA
+     - mean -3 sigma to mean +3 sigma
+     - 9.3
+     -
+     - 54.4
+     -
+     - E+S
+     - CI
+   * - Output to output sigma
+     - tt, 30 samples
+     -
+     - 0.32
+     -
+     - %
+     - E+S
+     - CI
+   * - Untrimmed mean current sigma
+     - 30 samples, code 32
+     - 2.28
+     - 2.69
+     - 3.10
+     - %
+     - E+S
+     - R6
+   * - Op-amp offset sigma at the taps
+     - 30 samples
+     - 1.67
+     - 1.96
+     - 2.21
+     - mV
+     - E+S
+     - R6
+   * - Line regulation
+     - 1.08 to 1.32 V
+     - 0.13
+     -
+     - 0.30
+     - %
+     - E+S
+     - CI
+   * - Loop phase margin
+     - loop broken between AMP_OUT and VG
+     - 82.7
+     - 83.2
+     - 83.2
+     - deg
+     - E
+     - CI
+   * - Loop crossover
+     - as above
+     - 76
+     - 103
+     - 150
+     - kHz
+     - E
+     - DS
+   * - Settling after power-up
+     - 20 us after a 10 us ramp, -20 and 100 C, 1.08 and 1.32 V
+     -
+     -
+     - 0.016
+     - %
+     - E+S
+     - CI
+   * - Power-up peak over final current
+     - as above
+     -
+     -
+     - 5.5
+     -
+     - E+S
+     - CI
+   * - Quiescent current
+     - tt, excluding delivered currents
+     -
+     - 47.8
+     -
+     - uA
+     - E+S
+     - CI
+   * - Output noise
+     - 1 kHz to 10 MHz
+     - 0.137
+     -
+     - 0.143
+     - % rms
+     - E+S
+     - CI
+   * - Output noise density
+     - 1 kHz / 1 MHz, tt
+     -
+     - 85 / 10
+     -
+     - pA/rtHz
+     - S
+     - DS
+   * - Output headroom
+     - VDD less the voltage where the output falls 1%
+     - 0.21
+     - 0.24
+     - 0.28
+     - V
+     - E+S
+     - R2
+   * - Model against transistors
+     - trimmed, -20, 27 and 100 C
+     -
+     - MODEL_TYP
+     - MODEL_MAX
+     - %
+     - M
+     - CI
+   * - Yield after trim, model dies
+     - 10,000 dies, -20 to 100 C
+     - YIELD_MIN
+     -
+     -
+     - %
+     - M
+     - TR
+
+Three rows miss a limit. The power-up peak reaches 5.5 times the final current
+at slow_cold and -20 C, against the project's own bound of 1.5. The op-amp
+offset sigma is 1.96 mV at tt against the 0.6 mV that the input stage was
+meant to reach. The output noise (0.14% against 0.1%) and the untrimmed sigma
+(2.69% against 2%) miss their stretch goals. Section 8 lists what stays open.
+
+6. Production trim
+------------------
+
+The trim is made once, at 27 C and 1.20 V, on ITEST forced to 0.60 V through
+the tester's contact. The tester reads ITEST at codes 16 and 48, interpolates
+the code that gives 20 uA, writes it, reads that code and its two neighbours,
+and keeps the one that reads closest to 20 uA. A missing, garbled or
+implausible reading (outside 2 to 60 uA) stops the procedure with an error
+that names the code. The procedure is bidtrim/trim.py.
+
+The trim was run on the transistors in the function and trimmed benches at
+every corner and over 30 mismatch samples, and on 10,000 dies drawn from the
+error model with the sigmas of the 30-sample records. The figures are given
+below.
+
+TRIM_REPORT_TABLE
+
+Before trim, the untrimmed spread of the rppd sheet resistance and of
+mismatch puts the outputs up to 15% from 20 uA. After trim the residual is
+half a step, the drift that the trim cannot remove, and the mismatch of each
+output against ITEST. Figure 7 shows the error of the model dies before and
+after trim.
+
+7. Application information
+--------------------------
+
+Each output sources 20 uA into the diode-connected NMOS of a lane's CML tail,
+which sits near 0.42 V at tt and 0.47 V at slow_cold. The outputs hold within
+1% of their current up to 0.21 V below VDD at slow_cold, so a lane diode up to
+about VDD - 0.45 V leaves a wide margin. The route from a pin to its lane is
+best kept short and shielded from the lane's switching nodes, because the
+output is a high-impedance cascode node. The lane load of every run is a
+diode-connected NMOS (W = 4 um, L = 1 um, two fingers) with 150 fF of route.
+
+The outputs come up with the supply. During a supply ramp the loop passes
+through a state in which the lane current can briefly reach several times its
+final value (figure 4): 4.3 to 4.6 times at tt and -20 C, less at 100 C, up to
+5.5 times at slow_cold. A lane that cannot take this current while VDD rises
+must hold its own tail off until the supply has settled. The outputs settle to
+within 0.02% of their final value 20 us after the end of a 10 us ramp.
+
+ITEST is used only on the tester. In the application it is left open.
+
+8. Open items
+-------------
+
+The items below are not met or not built, and stand in signoff/pending.
+
+=========================== ===================================================
+Item                        State
+=========================== ===================================================
+Power-up overshoot          up to 5.5 times the final current, against 1.5
+Op-amp offset               1.96 mV sigma at tt, against 0.6 mV
+Output noise (stretch)      0.14% rms, against 0.1%
+Untrimmed spread (stretch)  2.69% sigma, against 2%
+Start-up under mismatch     2 of 720 samples miss 1% at 20 us
+Seed 30 operating points    transient operating points in two records
+=========================== ===================================================
+
+9. Runs
+-------
+
+Each figure of this datasheet comes from one of the runs below. Records are
+described in doc/records.rst.
+
+===== =========================================================================
+Run   Description
+===== =========================================================================
+CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
+      on a clean clone of commit CI_COMMIT
+R2    record compliance_sweep, commit f71fee2
+R4    record function_seeds, commit f71fee2
+R6    record outputs_seeds, commit d325ba7
+DS    ``make datasheet``, commit a2c71d0, nominal, no mismatch
+TR    ``make trim-report``, commit TR_COMMIT
+===== =========================================================================
+
+10. Curves
+----------
+
+The curves below are made by ``make datasheet`` (benches/datasheet/plot.py)
+from runs that it makes itself, and the last two by ``make trim-report`` and
+``make plot``. Each caption names its source.
+
+.. figure:: datasheet_temperature.png
+
+   Figure 1. Trimmed output against temperature at 1.08, 1.20 and 1.32 V, with
+   the code picked at 27 C and 1.20 V (E+S, run DS). The worst error is 0.44%
+   at tt, 0.46% at slow_cold and 0.43% at fast_hot.
+
+.. figure:: datasheet_supply.png
+
+   Figure 2. Trimmed output against supply at each corner's temperature (E+S,
+   run DS). From 1.08 to 1.32 V it moves by 0.20% at tt.
+
+.. figure:: datasheet_trim.png
+
+   Figure 3. ITEST against trim code at each corner's supply and temperature
+   (E+S, run DS). The LSB is 0.72 to 0.86% of the current at the target.
+
+.. figure:: datasheet_powerup.png
+
+   Figure 4. Lane 0 during a 10 us supply ramp at tt, code 32 (E+S, run DS).
+   The peak reaches 4.6 times the final current at -20 C and 1.32 V.
+
+.. figure:: datasheet_loop.png
+
+   Figure 5. Loop gain and phase of the core with the loop broken between
+   AMP_OUT and VG (E, run DS). The phase margin is 82.7 to 83.2 degrees and
+   the crossover 76 to 150 kHz.
+
+.. figure:: datasheet_noise.png
+
+   Figure 6. Noise current density of one output at tt (S, with E+S dashed,
+   run DS). From 1 kHz to 10 MHz it integrates to 0.141% of the output.
+
+.. figure:: trim_report.png
+
+   Figure 7. Worst output error over -20 to 100 C of 10,000 model dies at
+   each corner, before trim (code 32) and after (M, run TR).
+
+.. figure:: bandgap_layout.png
+
+   Figure 8. The drawn core, 222 x 293 um (``make plot`` from the GDS that
+   ``make layout`` writes).
