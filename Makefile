@@ -8,7 +8,7 @@ PYTHON   ?= python3
 NETLISTS := $(LEAVES:%=build/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist schematics layout extracted plot rules test function signoff clean
+.PHONY: all netlist layout extracted plot rules test function signoff clean
 
 all: netlist layout extracted
 
@@ -28,10 +28,6 @@ build/%.spice: cells/%.sch cells/%.sym
 # drawn core's schematic: its three leaves and the level above
 build/bandgap.spice: build/banba_core.spice build/error_amp.spice build/startup.spice cells/bandgap.spice
 	cat $^ > $@
-
-# schematics are typed out by the block scripts
-schematics:
-	for leaf in $(LEAVES); do $(PYTHON) cells/$$leaf.py || exit 1; done
 
 # ------------------------------------------------------------------
 # Drawn core

@@ -85,9 +85,20 @@ The macro is built from five leaf cells and two hand-written levels above them.
 | bandgap | cells/bandgap.spice, layout/bandgap.tcl | banba_core, error_amp and startup; the drawn core |
 | bidtrim | cells/bidtrim.spice | bandgap with AMP_OUT joined to VG, trim_array and dist_mirror |
 
-The leaf schematics are typed out by the script of the same name in cells/
-(`make schematics`) and netlisted by xschem with the kit's xschemrc
-(`make netlist`). The trim array and the distribution mirror stay schematic.
+The leaf schematics in cells/ are drawn in xschem and netlisted by xschem with
+the kit's xschemrc (`make netlist`). In the core, the diodes and the resistor
+units are vectored instances, so Q2[31:0] is written as 32 separate npn13G2 and
+each resistor chain is one vectored instance per section between taps. No
+device carries a multiplier above 1, because copies made with m share one
+mismatch draw. The order of the devices in a schematic file sets their order
+in the netlist, and with it the mismatch draw that each device takes for a
+given seed. The outputs of the distribution mirror are therefore drawn one by
+one in lane order, which a vectored pair of output and cascode could not keep.
+The MOS junction areas and perimeters (as, ad, ps, pd) are those of the kit's
+layout generator, with 0.34 um end and 0.38 um shared diffusion per finger.
+tests/test_schematics.py checks them together with the ports and the device
+sizes and counts of every leaf.
+The trim array and the distribution mirror stay schematic.
 
 ## Drawn core
 
