@@ -227,7 +227,7 @@ record. The figures in the last column come from the runs named there.
    * - 20
      - Each leaf schematic is a grid of devices with net labels and no wires.
      - minor
-     - Planned: the schematics are redrawn as drawings, with the netlists
-       unchanged device for device.
-     - planned: LVS of the core and a recorded netgen comparison of old and
-       new netlists
+     - The schematics are redrawn as wired drawings, with the netlists
+       unchanged device for device and in the same order.
+     - LVS of the drawn core in signoff/bandgap.toml; the netgen comparison
+       of old and new netlists in the records, section 6

@@ -266,3 +266,52 @@ fast_hot  0.171 uA 1.002, 0.0094 2.001, 0.0132 3.999, 0.0172 7.998, 0.0172 15.99
 
 Each cell gives the mean and then the sigma, in LSB. The largest sigma is that
 of bit 5 at slow_cold, 0.039 LSB.
+
+6. Leaf schematics against their typed-out netlists
+---------------------------------------------------
+
+The five leaf schematics were redrawn as wired drawings in commit 37016e7,
+where they replaced the grids of labelled devices that the block scripts typed
+out. This comparison is no make target. It was run once at that commit, with
+the netlists that ``make netlist`` wrote at commit f5e0478 kept in build/old/,
+and with the commands below for each LEAF.
+
+.. code-block:: sh
+
+   netgen -batch lvs "build/old/LEAF.spice LEAF" "build/LEAF.spice LEAF" \
+       $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl build/compare/LEAF.txt
+   diff <(grep '^X' build/old/LEAF.spice | cut -d' ' -f2-) \
+        <(grep '^X' build/LEAF.spice | cut -d' ' -f2-)
+
+The run is listed below.
+
+======== ==============================================
+Commit   37016e7 against f5e0478
+Date     2026-12-25, 20:23 UTC
+Tools    Netgen 1.5.321, xschem 3.4.7
+Result   five of five leaves match
+======== ==============================================
+
+netgen merges parallel devices and series resistors, so the device lines were
+also compared one for one by the diff, which leaves out the instance names. It
+printed nothing for any leaf: every device line is the same and in the same
+order, so a mismatch seed draws the same sample as before. The result of each leaf is given below, with the
+number of device lines whose instance name changed for a vectored instance
+(XQ2[31] for XQ2_0, for example).
+
+=========== ======= ======================================= ========= =======
+Leaf        Devices netgen result line                       diff      Renamed
+=========== ======= ======================================= ========= =======
+banba_core  106     Final result: Circuits match uniquely.  empty     104
+error_amp   22      Final result: Circuits match uniquely.  empty     4
+startup     15      Final result: Circuits match uniquely.  empty     7
+trim_array  28      Final result: Circuits match uniquely.  empty     0
+dist_mirror 38      Final result: Circuits match uniquely.  empty     0
+=========== ======= ======================================= ========= =======
+
+The trim array and the distribution mirror, the two leaves that are simulated
+as schematics, have no vectored instance, and their netlists are the same line
+for line apart from the sch_path comment. At the same commit ``signoff run
+signoff/bandgap.toml`` matched the drawn core against the new netlists in LVS
+and ended in SIGNOFF PASS, and its planted fault q2_emitter_open was caught by
+LVS.
