@@ -23,7 +23,7 @@ RECORD_SIM = signoff sim $(RECORDS_CONFIG) -j $(JOBS)
 # digest of what the runs read, so a netlist rebuilt during a record fails it.
 RECORD_STAMP = $(SUMMARY) stamp build/records/$@.started
 
-.PHONY: records crossings startup_seeds function_seeds trim_seeds outputs_seeds compliance_sweep
+.PHONY: records crossings startup_seeds function_seeds trim_seeds outputs_seeds compliance_sweep trim-report
 
 records: crossings compliance_sweep startup_seeds function_seeds trim_seeds outputs_seeds
 
@@ -109,3 +109,16 @@ compliance_sweep: netlist | build/records
 	$(RECORD_SIM) compliance --corner $(SIGNOFF_CORNERS) --out build/records_compliance_sweep; test $$? -le 1
 	$(SUMMARY) compliance_sweep build/records_compliance_sweep --corners $(SIGNOFF_CORNERS) \
 	  --command "make $@" --started build/records/$@.started --output build/records/$@.txt
+
+# ------------------------------------------------------------------
+# Production trim report over model dies
+# ------------------------------------------------------------------
+
+# The model bench fits the nominal model at each corner; the dies take their
+# sigmas from the committed 30-seed records, and a missing one stops the report.
+trim-report: netlist $(VENV)/done | build/records
+	rm -rf build/records_trim_report
+	$(RECORD_SIM) model --corner $(SIGNOFF_CORNERS) --out build/records_trim_report; test $$? -le 1
+	$(VENV)/bin/python benches/records/trim_report.py build/records_trim_report --corners $(SIGNOFF_CORNERS) \
+	  --outputs doc/records/outputs_seeds.csv --weights doc/records/trim_bit_weights.csv \
+	  --plot doc/trim_report.png --output build/records/trim_report.txt

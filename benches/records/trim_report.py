@@ -4,6 +4,8 @@
 
 import argparse
 import csv
+import datetime
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -248,6 +250,15 @@ def histogram(results, path):
     plt.close(figure)
 
 
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit("trim report: no git commit to name")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
 def main():
     parser = argparse.ArgumentParser(description="production trim over model dies")
     parser.add_argument("models", help="signoff out folder of the model bench runs")
@@ -261,7 +272,10 @@ def main():
 
     generator = np.random.default_rng(SEED)
     results = {}
-    lines = [f"dies     {arguments.dies} per corner, numpy seed {SEED}",
+    lines = ["record   trim_report", "command  make trim-report", f"commit   {commit()}",
+             f"date     {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
+             f"models   model bench at each corner, fitted from its own block runs in {arguments.models}",
+             f"dies     {arguments.dies} per corner, numpy seed {SEED}",
              f"tester   ITEST read at {TESTER_RESOLUTION_UA * 1000:g} nA resolution with "
              f"{TESTER_NOISE_UA * 1000:g} nA rms noise, 27 C",
              f"sigmas   {arguments.outputs} (make outputs_seeds), {arguments.weights} (make trim_seeds)",
