@@ -60,7 +60,7 @@ The table below holds one row for each finding.
      - R2/R3 = 32/4 units, chosen on a design-time -20 to 100 C sweep at tt
        with the branch currents forced equal (not kept in the project); I_B
        moved by 0.2% over the range there.
-     - output_accuracy (schematic); model_agreement pending
+     - output_accuracy (schematic); model_agreement and model_tempco
    * - 5
      - At slow_cold and 1.08 V a weak-inversion pair on the full diode voltage
        keeps only 30 to 100 mV of drain-source voltage.
@@ -162,8 +162,8 @@ record. The figures in the last column come from the runs named there.
      - major
      - banba_core exports VQ2, the node between R3 and Q2, and the drawn core
        labels it in the top cell with VA, VB and the taps.
-     - LVS of the drawn core; model_agreement and the R3 fault, both listed
-       in signoff/pending because the model is not built
+     - LVS of the drawn core; model_agreement, and model_tempco, which the
+       planted fault r3_short must fail
    * - 13
      - Once the rows simulate the extracted core, a start-up fault that
        patches only the schematic changes nothing that is simulated.
