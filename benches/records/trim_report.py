@@ -14,9 +14,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from bidtrim.model import BASE_UNITS, BITS, LANES, ModelError, code_units, fit_model, read_block_data  # noqa: E402
 from bidtrim.trim import TARGET_UA, Tester, TrimError, trim  # noqa: E402
+from model import FIT_TEMPS  # noqa: E402
 
 DIES = 10_000
 SEED = 20261225
@@ -25,9 +27,6 @@ PRODUCTION_TEMP = 27
 NOMINAL_CODE = 32
 LIMIT_PCT = 5.0
 PERCENTILES = (50, 90, 99, 99.9)
-
-# model bench's fit temperatures, as in benches/model.py
-FIT_TEMPS = (-10, 10, 45, 70, 90)
 
 # op-amp taps at 26 of the 32 units of R1 and R2
 TAP_FRACTION = 26 / 32
@@ -141,7 +140,7 @@ class Die:
 
 
 def draw(model, spread, count, generator):
-    nominal_ratios = np.array([float(ratio(PRODUCTION_TEMP)) for ratio in model.ratios])
+    nominal_ratios = np.array(model.ratios, dtype=float)
     dies = []
     for _ in range(count):
         dies.append(Die(model=model,
