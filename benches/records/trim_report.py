@@ -233,7 +233,7 @@ def histogram(results, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, len(results), figsize=(9, 3), sharey=True)
-    bins = np.linspace(0, 16, 65)
+    bins = np.linspace(0, 25, 101)
     for axis, (corner, (before, after, _)) in zip(np.atleast_1d(axes), results.items()):
         axis.hist(before.max(axis=1), bins=bins, alpha=0.6, label="untrimmed, code 32")
         axis.hist(after.max(axis=1), bins=bins, alpha=0.8, label="trimmed")
