@@ -150,3 +150,27 @@ gives 20 uA is interpolated, written, and verified together with its two
 neighbours, and the code that reads closest to 20 uA is kept. A missing,
 garbled or implausible reading stops the procedure with an error that names
 the code.
+
+`make trim-report` runs the procedure on 10,000 dies drawn from the error model
+at each sign-off corner and writes the error before and after trim; its last
+record is in doc/records.rst.
+
+## Error model
+
+bidtrim/model.py predicts every output against temperature and trim code from
+the core's terms: a PTAT current (k T / q) ln(N) / R3(T), a CTAT current
+V_A(T) / R1(T), the rppd temperature coefficients, each trim bit's weight and
+each output's mirror ratio. The model bench (benches/model.py) fits these at
+the corner from block runs of its own at -10, 10, 45, 70 and 90 C, checks that
+the fitted terms reproduce the core's own (V(VB) - V(VQ2))/R3 and V(VA)/R1,
+runs the production trim on the transistors, and compares the model with the
+transistors at -20, 27 and 100 C. The row model_agreement holds that
+difference, and the project's row model_tempco holds the model's temperature
+coefficient, which the planted fault r3_short (R3 one unit short in the
+schematic and the layout alike) must break.
+
+## Datasheet
+
+The datasheet is doc/datasheet.rst. Its curves are made by `make datasheet`
+from runs of its own (benches/datasheet/), except the trim report's histogram
+and the picture of the drawn core (`make plot`).
