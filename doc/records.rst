@@ -356,3 +356,75 @@ for line apart from the sch_path comment. At the same commit ``signoff run
 signoff/bandgap.toml`` matched the drawn core against the new netlists in LVS
 and ended in SIGNOFF PASS, and its planted fault q2_emitter_open was caught by
 LVS.
+
+8. Production trim over model dies
+----------------------------------
+
+The production procedure (bidtrim/trim.py) is run on 10,000 dies drawn from
+the error model at each sign-off corner. The nominal model of each corner is
+fitted by the model bench from its own block runs, as in CI. Each die then
+takes one draw of every mismatch term, with sigmas from the 30-seed records:
+
+* the op-amp offset, referred from the taps to the diode nodes (26 of 32 units),
+  which adds V_OS / R3(T) to the PTAT term, from outputs_seeds (section 6);
+* a gain on the branch current, whose sigma is that of the untrimmed mean
+  current less the part that the offset explains seed by seed, from
+  outputs_seeds;
+* each output's and ITEST's mirror ratio, from the spread of the eight outputs
+  within a seed, from outputs_seeds;
+* each bit's weight, from trim_seeds (section 5).
+
+The model tester reads ITEST at 27 C with 10 nA resolution and 10 nA rms
+noise. The error of a die is that of its worst output against 20 uA, at code 32
+before trim and at the trimmed code after. The model has no supply term, so
+these figures hold at each corner's supply and leave out line regulation
+(0.13 to 0.30% on the transistors).
+
+The run is listed below.
+
+======== ==============================================
+Command  ``make trim-report JOBS=3``
+Commit   c4cc7a5
+Date     2026-12-25, 20:59 UTC
+Wall     about 4 min on 3 cores
+Result   every die within 5% after trim at every corner
+======== ==============================================
+
+The sigmas that each corner's dies were drawn with are given below. The
+offset slope is the change of the mean current per mV of tap offset, fitted
+over the 30 seeds and, beside it, that of the model's own V_OS / R3 term. The
+seeds show about a quarter more than the model. The reason was not looked
+into, and the dies use the model's own term.
+
+========= ========== ======= ========= =========== =========== ================
+Corner    Offset     Gain    Mirror    Seed slope  Model slope Bit sigma, max
+========= ========== ======= ========= =========== =========== ================
+tt        2.42 mV    1.52%   0.32%     1.14%/mV    0.90%/mV    0.034 LSB
+slow_cold 2.05 mV    1.32%   0.36%     1.12%/mV    0.89%/mV    0.039 LSB
+fast_hot  2.71 mV    1.86%   0.28%     1.13%/mV    0.90%/mV    0.029 LSB
+========= ========== ======= ========= =========== =========== ================
+
+The worst output error over -20, 27 and 100 C is summarised below as
+percentiles over the dies.
+
+========= ====== ====== ====== ====== ====== ====== ========
+Corner    Trim   p50    p90    p99    p99.9  Max    Yield 5%
+========= ====== ====== ====== ====== ====== ====== ========
+tt        before 2.26%  4.80%  7.20%  9.40%  10.54% 91.3%
+tt        after  0.78%  1.26%  1.69%  2.02%  2.41%  100%
+slow_cold before 8.38%  10.72% 12.63% 13.95% 15.16% 3.3%
+slow_cold after  0.89%  1.40%  1.86%  2.19%  2.74%  100%
+fast_hot  before 12.55% 16.56% 19.77% 21.59% 23.66% 0.6%
+fast_hot  after  0.72%  1.17%  1.56%  1.84%  2.24%  100%
+========= ====== ====== ====== ====== ====== ====== ========
+
+Each percentile is the worst of the three temperatures, and the yield counts
+the dies whose eight outputs are within 5% at all three. The trimmed codes run
+from 20 to 42 at tt, 33 to 53 at slow_cold and 8 to 32 at fast_hot, inside
+the 0 to 63 of the array. The histogram is doc/trim_report.png.
+
+The same procedure on the transistors over the same 30 seeds (function_seeds,
+section 4) gave a worst error of 1.25% at tt, 2.02% at slow_cold and 3.64% at
+fast_hot after trim, each taken after a power-up at the corner's own supply
+and temperature. That bench includes the supply and the power-up, which the
+model leaves out, and its fast_hot worst is above the model's largest die.
