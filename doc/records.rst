@@ -8,9 +8,10 @@ Recorded runs
 The runs below are too long for CI. Each is a make target of
 benches/records/records.mk that runs ``signoff sim`` on the records
 configuration benches/records/records.toml, which includes the sign-off
-configuration and adds the crossing corners and the record benches. Every
-figure comes from the extracted drawn core with the trim array and the
-distribution mirror as schematics (E+S), as in CI. None comes from the model.
+configuration and adds the crossing corners and the record benches. The
+figures of sections 1 to 6 come from the extracted drawn core with the trim
+array and the distribution mirror as schematics (E+S), as in CI. Section 7
+compares netlists, and section 8 comes from the error model (M).
 
 Mismatch samples use ngspice seeds 1 to 30 (sample N runs with
 ``.option seed=N``, the draw that signoff makes when no ``--seed`` is given).
@@ -21,9 +22,13 @@ cells, decks and configurations before its runs, and its summary
 files changed while it ran. A row that misses is printed as missed and does
 not stop the target.
 
-The records below were made on commit f71fee2 in a fresh clone, on 8 cores
-(``JOBS=8``), one target after the other. Earlier records of the schematic
-core before it was drawn (commit f50fbf3) are replaced by these.
+The records of sections 1 to 5 were made on commit f71fee2 in a fresh clone,
+on 8 cores (``JOBS=8``), one target after the other, and each later section
+names its own commit. Earlier records of the schematic core before it was
+drawn (commit f50fbf3) are replaced by these. No circuit, layout or bench that
+the records read changed between f71fee2 and the later commits, apart from
+the leaf schematics of section 7, whose netlists are the same device for
+device and in the same order.
 
 1. Crossings
 ------------
