@@ -241,15 +241,15 @@ column names the run that gave the figures (section 9).
      - R2
    * - Model against transistors
      - trimmed, -20, 27 and 100 C
-     -
-     - MODEL_TYP
-     - MODEL_MAX
+     - 
+     - 0.12
+     - 0.25
      - %
      - M
      - CI
    * - Yield after trim, model dies
-     - 10,000 dies, -20 to 100 C
-     - YIELD_MIN
+     - 10,000 dies, -20, 27 and 100 C
+     - 100
      -
      -
      - %
@@ -277,13 +277,27 @@ every corner and over 30 mismatch samples, and on 10,000 dies drawn from the
 error model with the sigmas of the 30-sample records. The figures are given
 below.
 
-TRIM_REPORT_TABLE
+==================================== ========= ========= ========= ===== ====
+Figure                               tt        slow_cold fast_hot  Src   Run
+==================================== ========= ========= ========= ===== ====
+ITEST error before trim, nominal     1.10%     7.60%     11.88%    E+S   R4
+Worst output after trim, nominal     0.35%     0.13%     0.06%     E+S   CI
+Worst output after trim, 30 samples  1.25%     2.02%     3.64%     E+S   R4
+Model dies before trim, p99          7.20%     12.63%    19.77%    M     TR
+Model dies after trim, p99           1.69%     1.86%     1.56%     M     TR
+Model dies after trim, largest       2.41%     2.74%     2.24%     M     TR
+Model dies within 5% after trim      100%      100%      100%      M     TR
+==================================== ========= ========= ========= ===== ====
 
-Before trim, the untrimmed spread of the rppd sheet resistance and of
-mismatch puts the outputs up to 15% from 20 uA. After trim the residual is
-half a step, the drift that the trim cannot remove, and the mismatch of each
-output against ITEST. Figure 7 shows the error of the model dies before and
-after trim.
+The nominal and 30-sample transistor rows are taken after a power-up at the
+corner's own supply and temperature. The model dies are judged at -20, 27 and
+100 C at the corner's supply, because the model has no supply term.
+
+Before trim, the process corners of the rppd sheet resistance and mismatch
+put the outputs up to 24% from 20 uA. After trim what remains is half a step,
+the drift over temperature that a one-point trim cannot remove, and the
+mismatch of each output against ITEST. Figure 7 shows the error of the model
+dies before and after trim.
 
 7. Application information
 --------------------------
@@ -336,7 +350,7 @@ R2    record compliance_sweep, commit f71fee2
 R4    record function_seeds, commit f71fee2
 R6    record outputs_seeds, commit d325ba7
 DS    ``make datasheet``, commit a2c71d0, nominal, no mismatch
-TR    ``make trim-report``, commit TR_COMMIT
+TR    ``make trim-report``, commit c4cc7a5
 ===== =========================================================================
 
 10. Curves
