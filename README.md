@@ -24,23 +24,23 @@ test current. One production trim at 27 C and 1.20 V holds every output within
 ## Results
 
 The figures below come from the two sign-off runs that .ci/run made on a clean
-clone of commit 8ef40b5 with an empty HOME, over the corners tt (1.20 V,
+clone of commit 3620c0e with an empty HOME, over the corners tt (1.20 V,
 27 C), slow_cold (ss, wcs passives, 1.08 V, -20 C) and fast_hot (ff, bcs
 passives, 1.32 V, 100 C). Where a row has mismatch samples, 30 fixed seeds were
 run. The source column says what was simulated: E+S is the extracted drawn
 core with the trim array and the distribution mirror as schematics, E the
-extracted core alone. The trim and matching rows of the specification are
-judged on the schematic of the blocks that stay schematic, with the core
-extracted as in every other row.
+extracted core alone, and M the error model against E+S. The trim and matching
+rows of the specification are judged on the schematic of the blocks that stay
+schematic, with the core extracted as in every other row.
 
 The sign-off runs and their wall times on 8 cores are listed below.
 
 | Configuration | Kind | Last line | Wall time |
 |---|---|---|---|
 | signoff/bandgap.toml | analog: DRC, LVS, extraction, core loop, layout fault | SIGNOFF PASS | 18 s |
-| signoff/bidtrim.toml | models: every row of the macro, start-up fault | SIGNOFF OPEN | 671 s |
+| signoff/bidtrim.toml | models: every row of the macro, two circuit faults | SIGNOFF OPEN | 897 s |
 
-All of .ci/run took 12 min 1 s. The rows of signoff/bidtrim.toml and the one
+All of .ci/run took 15 min 49 s. The rows of signoff/bidtrim.toml and the one
 row of signoff/bandgap.toml are given below.
 
 | Row | Limit | Result over the run | Source | Status |
@@ -59,17 +59,20 @@ row of signoff/bandgap.toml are given below.
 | startup_settling | at most 1% | 0.001 to 0.016% | E+S | met |
 | startup_not_stuck | at least 16 uA | 18.4 to 22.4 uA | E+S | met |
 | quiescent_current | at most 120 uA | 47.8 uA at tt | E+S | met |
-| model_agreement | at most 0.5% | no figure, the model is not built | | open |
+| model_agreement | at most 0.5% | 0.12 to 0.25% | M | met |
 | output_noise (stretch) | at most 0.1% | 0.137 to 0.143% | E+S | missed |
 | untrimmed_spread (stretch) | at most 0.02 | 0.0269 at tt | E+S | missed |
 | startup_regulated (project row) | at most 2 mV | 0.007 to 0.19 mV | E+S | met |
-| startup_overshoot (project row) | at most 1.5 | up to 5.5 | E+S | missed |
+| startup_overshoot (project row) | at most 1.5 | 1.0 to 5.5 | E+S | missed |
 | amp_offset (project row) | at most 0.6 mV | 1.96 mV sigma at tt | E+S | missed |
+| model_tempco (project row) | at most 50 ppm/C | 18.3 to 27.0 ppm/C | M | met |
 
-DRC, LVS and extraction of the drawn core passed in the same run, and both
-planted faults were caught: q2_emitter_open failed LVS and startup_stuck
-failed startup_regulated. Rows that are not met, and parts that are not built
-yet, are listed in signoff/pending, which CI prints.
+DRC, LVS and extraction of the drawn core passed in the same run, and the
+three planted faults were caught: q2_emitter_open failed LVS, startup_stuck
+failed startup_regulated, and r3_short failed model_tempco. The two missed
+project rows are listed in signoff/pending with their best figures, after
+three recorded attempts each (doc/failures.rst). The datasheet is
+doc/datasheet.rst.
 
 ## Blocks
 
