@@ -244,3 +244,36 @@ seed 30 at ss_bcs_cold (61 of 64 codes) and ff_wcs_hot_low (7 codes). There
 the transient operating points ended near the right state but short of it, so
 the readings scatter by up to 0.3 uA and trim_monotonic and trim_dnl miss for
 that sample alone. This is not mended yet either.
+
+21. Error model blind to a short R3
+-----------------------------------
+
+The first model counted R1 and R3 as the schematic's 32 and 4 rppd units.
+With R3 one unit short, Q1 and Q2 still carry equal currents, so V(VA) -
+V(VQ2) and V(VB) - V(VQ2) hardly move, and the model kept the design's PTAT
+term. Its temperature coefficient stayed at 26 to 43 ppm/C while its agreement
+with the transistors fell to 2.2 to 2.6%, so the fault showed in the wrong
+row. The model bench now measures R1 and R3 on the drawn
+core itself, with p1 and p2 off and sources on the labelled nets VA, VB and
+VQ2, and counts them in units of the swept rppd unit. The fault then reads
+three R3 units and a coefficient above 400 ppm/C at every corner.
+
+22. Constant area ratio in the PTAT term
+----------------------------------------
+
+With N held constant, the model's PTAT term missed the core's own
+(V(VB) - V(VQ2))/R3 by 0.96%. Q2 runs at an eighth of Q1's current density,
+where more of the npn13G2's current is non-ideal base current, so the
+effective N rises from 8.30 at -10 C to 8.59 at 90 C at tt. ln N is now a
+straight line in temperature fitted from the five fit temperatures, and the
+terms agree within 0.18 to 0.25%.
+
+23. Fresh operating points at distant temperatures in the model bench
+---------------------------------------------------------------------
+
+An operating point at a temperature far from the corner's own restarted from
+the lane bench's node hints, which hold only near that temperature, and fell
+back to a transient operating point (31 s at -20 C on tt). The model bench
+reaches its fit and judged temperatures by ``dc temp`` sweeps in 1 K steps
+from the corner's temperature and checks the temperature that each point
+echoes.
