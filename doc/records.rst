@@ -203,7 +203,14 @@ brownout tt        100 C  1.32 V 0.020%    18.78 uA  2.23   0
 No sample stayed in the zero state: the least settled current is 17.2 uA, above
 the 16 uA of startup_not_stuck. Two samples miss 1% at 20 us after the ramp,
 one at slow_cold (100 C, 1.32 V, 1.16%) and one at fast_hot (-20 C, 1.32 V,
-3.84%); neither has been looked into yet. The peaks reach 6 times the
+3.84%). Both are seed 30, whose tap offset is the largest of the 30 (-5.0 mV
+at tt, 2.5 sigma). The fast_hot case was run again alone with the transient
+extended to 101 us: lane 0 read 22.74 uA at 31 us, 22.28 uA at 51 us and
+21.93 uA at 101 us, against 21.90 uA for its regulated solution, so the loop
+does reach the right state, with a slow tail of some 40 us. The restoring
+difference at the start-up's release is small against an offset of that size,
+which the design review asked to keep above 3 sigma of the offset (the offset
+is the missed amp_offset row). The slow_cold case was not run again. The peaks reach 6 times the
 regulated current at -20 C, the overshoot that the project row
 startup_overshoot holds.
 
