@@ -105,8 +105,8 @@ column names the run that gave the figures (section 9).
      - Run
    * - Output error after trim
      - -20 to 100 C, 1.08 to 1.32 V, code picked at 27 C and 1.20 V
+     - 0.32
      -
-     - 0.35
      - 0.44
      - %
      - E+S
