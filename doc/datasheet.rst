@@ -345,7 +345,7 @@ described in doc/records.rst.
 Run   Description
 ===== =========================================================================
 CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
-      on a clean clone of commit 3620c0e
+      on a clean clone of commit 1c0c93a
 R2    record compliance_sweep, commit f71fee2
 R4    record function_seeds, commit f71fee2
 R6    record outputs_seeds, commit d325ba7

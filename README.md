@@ -24,7 +24,7 @@ test current. One production trim at 27 C and 1.20 V holds every output within
 ## Results
 
 The figures below come from the two sign-off runs that .ci/run made on a clean
-clone of commit 3620c0e with an empty HOME, over the corners tt (1.20 V,
+clone of commit 1c0c93a with an empty HOME, over the corners tt (1.20 V,
 27 C), slow_cold (ss, wcs passives, 1.08 V, -20 C) and fast_hot (ff, bcs
 passives, 1.32 V, 100 C). Where a row has mismatch samples, 30 fixed seeds were
 run. The source column says what was simulated: E+S is the extracted drawn
@@ -37,10 +37,10 @@ The sign-off runs and their wall times on 8 cores are listed below.
 
 | Configuration | Kind | Last line | Wall time |
 |---|---|---|---|
-| signoff/bandgap.toml | analog: DRC, LVS, extraction, core loop, layout fault | SIGNOFF PASS | 18 s |
-| signoff/bidtrim.toml | models: every row of the macro, two circuit faults | SIGNOFF OPEN | 897 s |
+| signoff/bandgap.toml | analog: DRC, LVS, extraction, core loop, layout fault | SIGNOFF PASS | 17 s |
+| signoff/bidtrim.toml | models: every row of the macro, two circuit faults | SIGNOFF OPEN | 862 s |
 
-All of .ci/run took 15 min 49 s. The rows of signoff/bidtrim.toml and the one
+All of .ci/run took 15 min 11 s. The rows of signoff/bidtrim.toml and the one
 row of signoff/bandgap.toml are given below.
 
 | Row | Limit | Result over the run | Source | Status |
