@@ -8,9 +8,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bidtrim.figures import FigureError, read_points, series  # noqa: E402
 from bidtrim.trim import Tester, TrimError, trim  # noqa: E402
 
 FORCE_V = 0.60
@@ -43,8 +46,8 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(folder, name, text):
-    """Run one deck in the folder; return its log, or fail on any ngspice error."""
+def run(folder, name, text, direct=False):
+    """Run one deck in the folder; return its log, or fail on any ngspice error or fallback."""
     folder = Path(folder)
     deck = folder / f"{name}.spice"
     log = folder / f"{name}.log"
@@ -58,15 +61,22 @@ def run(folder, name, text):
         raise BenchError(f"{name}: ngspice timed out after {RUN_SECONDS} s") from None
     output = done.stdout + done.stderr
     log.write_text(output)
-    # "Warning: singular matrix" lines come from gmin stepping on the way to an
-    # operating point that is then found, so they are not failures here. An
-    # operating point that falls back to a transient one may land in the zero
-    # state; the trim readings are range-checked and the bench figures show it.
     trouble = [line for line in output.splitlines()
                if re.search(r"(?i)\berror\b|timestep too small|aborted|no convergence|simulation interrupted",
                             line)]
     if done.returncode != 0 or trouble:
         raise BenchError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(trouble[:3]) or output[-300:]}")
+
+    # ngspice follows an operating point that direct Newton missed with gmin
+    # and source stepping and then a short transient, and reports none of them
+    # as an error. The transient stops before the loop has settled, so it fails
+    # every run. Gmin and source stepping each ended on a wrong state of the
+    # macro in trials (6.4 and 7.5 uA), so a run that asks for direct solutions
+    # fails on them as well.
+    steps = r"|starting (?:\w+ )?(?:gmin|source) stepping" if direct else ""
+    fallback = sorted(set(re.findall(rf"(?im)^note: (transient op started{steps})", output)))
+    if fallback:
+        raise BenchError(f"{name}: an operating point fell back from direct Newton ({'; '.join(fallback)})")
     return output
 
 
@@ -81,18 +91,81 @@ def value(log, tag):
         raise BenchError(f"unparsed '{tag}' value: {found[0]!r}") from None
 
 
-def macro_netlist(env, temp=None, supply="vdd vdd 0 {vdd}", trim_high="{vdd}", force_test=False, code=32):
+def values(log, tag, count):
+    """The rows 'TAG INDEX VALUE' 0 .. count-1 of the log in order, or a failure."""
+    try:
+        return series(read_points(log, tag), count, tag)
+    except FigureError as error:
+        raise BenchError(str(error)) from None
+
+
+# Points away from the corner's own are reached by dc sweeps from it, where the
+# node hints of the lane deck hold, so each point starts from the one before. An
+# op at a far temperature starts from the hints again and can fall back to a
+# transient operating point: 30 s at -20 C on tt. At tt the swept outputs met
+# separate runs at -20 and 100 C within 0.02%.
+TEMP_STEP   = 1
+SUPPLY_STEP = 0.01
+LANE_DECK   = ROOT / "benches/lanes.spice"
+
+
+def sweep(levels, start, tag, record, source="temp", step=TEMP_STEP):
+    """dc sweeps of the source (or temp) from start down to the lowest of levels
+    and up to the highest; record(index, point) gives the lines that echo one point."""
+    lines = []
+    below = [level for level in levels if level <= start]
+    above = [level for level in levels if level > start]
+    vector = "temp-sweep" if source == "temp" else "v-sweep"
+    for group, direction in ((below, -1), (above, 1)):
+        if not group:
+            continue
+        end = max(group) if direction > 0 else min(group)
+        # one extra step, so that a sweep never has a single point
+        end = end if end != start else start - step
+        lines.append(f"dc {source} {start:g} {end:g} {direction * step:g}")
+        for level in group:
+            point = abs(level - start) / step
+            if abs(point - round(point)) > 1e-6:
+                raise BenchError(f"{level:g} does not lie on the {step:g} grid from {start:g}")
+            # ngspice gives the last point for an index past the end, so each
+            # point echoes its own level for the reader to check
+            index = levels.index(level)
+            lines += [f'let swept = "{vector}"[{round(point)}]', f"echo {tag}_{source} {index} $&swept"]
+            lines += record(index, round(point))
+    return lines
+
+
+def hinted_nodes():
+    """The nodes that the lane deck hints, in its order."""
+    text = LANE_DECK.read_text()
+    nodes = re.findall(r"v\(([^)]+)\)=", text)
+    if not nodes:
+        raise BenchError(f"no .nodeset hints in {LANE_DECK}")
+    return nodes
+
+
+def macro_netlist(env, temp=None, supply="vdd vdd 0 {vdd}", trim_high="{vdd}", force_test=False, code=32,
+                  hints=None):
     """Header, cells and the macro with its trim pins driven and its outputs loaded."""
     lines = [f".include {env['SIGNOFF_HEADER']}"]
     if temp is not None:
         # a second .temp line after the header's wins
         lines.append(f".temp {temp}")
-    lines += [f".include {env['SIGNOFF_NETLIST']}", supply, f".include {ROOT}/benches/lanes.spice"]
+    lines += [f".include {env['SIGNOFF_NETLIST']}", supply, f".include {LANE_DECK}"]
 
-    # trim pins from static drivers, 1 kOhm source resistance
+    # a second .nodeset of a node wins, so solved levels can replace the hints
+    if hints:
+        lines.append(".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in hints.items()))
+
+    # trim pins from static drivers, 1 kOhm source resistance; a pin set to
+    # "supply" follows VDD through a 0 V source
     for bit in range(6):
-        level = trim_high if code >> bit & 1 else "0"
-        lines.append(f"vtrim{bit} drive{bit} 0 {level}")
+        if not code >> bit & 1:
+            lines.append(f"vtrim{bit} drive{bit} 0 0")
+        elif trim_high == "supply":
+            lines.append(f"vtrim{bit} drive{bit} vdd 0")
+        else:
+            lines.append(f"vtrim{bit} drive{bit} 0 {trim_high}")
         lines.append(f"rtrim{bit} drive{bit} TRIM{bit} 1k")
 
     # tester force on ITEST, 100 Ohm of contact and cable
@@ -100,6 +173,49 @@ def macro_netlist(env, temp=None, supply="vdd vdd 0 {vdd}", trim_high="{vdd}", f
         lines.append("rforce itest forced 100")
         lines.append(f"vforce forced 0 {FORCE_V}")
     return lines
+
+
+def checked(log, tag, levels):
+    """Fails unless the rows of tag echo exactly the swept levels."""
+    swept = values(log, tag, len(levels))
+    if not np.allclose(swept, levels):
+        raise BenchError(f"{tag} points swept at {swept}, not at {list(levels)}")
+
+
+def carry(env, name, source, levels, supply, code=32, force_test=False, hints=None):
+    """Solved levels of the hinted nodes at each of levels of the source (vdd or
+    temp), swept from the corner's own; one dict for each level, in order."""
+    nodes = hinted_nodes()
+    start = float(env["SIGNOFF_VDD"] if source == "vdd" else env["SIGNOFF_TEMP"])
+    step = SUPPLY_STEP if source == "vdd" else TEMP_STEP
+
+    def record(index, point):
+        lines = []
+        for number, node in enumerate(nodes):
+            lines += [f"let level = v({node})[{point}]", f"echo hint{number} {index} $&level"]
+        return lines
+
+    lines = [f"* hinted levels swept in {source} at code {code}"]
+    lines += macro_netlist(env, supply=f"vdd vdd 0 {supply:g}", trim_high="supply", force_test=force_test,
+                           code=code, hints=hints)
+    lines += [".control"] + sweep(list(levels), start, "carry", record, source, step) + [".endc", ".end"]
+    log = run(env["SIGNOFF_DIR"], name, "\n".join(lines) + "\n", direct=True)
+    checked(log, f"carry_{source}", levels)
+    table = np.column_stack([values(log, f"hint{number}", len(levels)) for number in range(len(nodes))])
+    return [dict(zip(nodes, row)) for row in table]
+
+
+# A reading at a corner other than tt starts far from the hints of the lane
+# deck, which are set at the corner's own temperature and supply: at fast_hot 11
+# of 30 mismatch samples fell back to a transient. The tester's point is reached
+# from the corner's own by a supply sweep and then a temperature sweep, and
+# every reading starts from the levels solved there.
+def tester_hints(env):
+    """Levels of the hinted nodes at 27 C and 1.20 V with ITEST forced, at code 32."""
+    corner_vdd = float(env["SIGNOFF_VDD"])
+    at_supply = carry(env, "tester_supply", "vdd", [PRODUCTION_VDD], corner_vdd, force_test=True)[0]
+    return carry(env, "tester_temp", "temp", [PRODUCTION_TEMP], PRODUCTION_VDD, force_test=True,
+                 hints=at_supply)[0]
 
 
 class SpiceTester(Tester):
@@ -110,6 +226,7 @@ class SpiceTester(Tester):
         self.folder = Path(folder)
         self.code = None
         self.count = 0
+        self.hints = None
 
     def write(self, code):
         self.code = int(code)
@@ -117,12 +234,14 @@ class SpiceTester(Tester):
     def read_ua(self):
         if self.code is None:
             raise BenchError("read before any code was written")
+        if self.hints is None:
+            self.hints = tester_hints(self.env)
         self.count += 1
         lines = ["* ITEST reading at code " + str(self.code)]
         lines += macro_netlist(self.env, temp=PRODUCTION_TEMP, supply=f"vdd vdd 0 {PRODUCTION_VDD}",
-                               trim_high=str(PRODUCTION_VDD), force_test=True, code=self.code)
+                               trim_high=str(PRODUCTION_VDD), force_test=True, code=self.code, hints=self.hints)
         lines += [".control", "op", "let itest = i(vforce)*1e6", "echo itest_ua $&itest", ".endc", ".end"]
-        log = run(self.folder, f"reading{self.count}_code{self.code}", "\n".join(lines) + "\n")
+        log = run(self.folder, f"reading{self.count}_code{self.code}", "\n".join(lines) + "\n", direct=True)
         return value(log, "itest_ua")
 
 

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from macro import BenchError, bench, macro_netlist, production_trim, run, spiceinit
+from macro import BenchError, bench, macro_netlist, production_trim, run, spiceinit, sweep
 from bidtrim.figures import error_pct
 from bidtrim.model import BITS, CODES, LANES, ModelError, check_terms, fit_model, read_block_data, read_series
 
@@ -22,39 +22,6 @@ PROBE_HIGH   = 0.15
 # the model's, which reads N from VA. It reaches -170 uV, 0.25% of that term, at
 # 90 C on slow_cold.
 TERM_BOUND_PCT = 0.4
-
-
-# Temperature is swept with dc from the corner's own, where the node hints of the
-# lane deck hold, so each point starts from the one before. An op at a far
-# temperature starts from the hints again and can fall back to a transient
-# operating point: 30 s at -20 C on tt. At tt the swept outputs met separate
-# runs at -20 and 100 C within 0.02%.
-TEMP_STEP = 1
-
-
-def sweep(temps, start, tag, record):
-    """dc sweeps from the corner's temperature down to the lowest of temps and up
-    to the highest; record(index, point) gives the lines that echo one point."""
-    lines = []
-    below = [temp for temp in temps if temp <= start]
-    above = [temp for temp in temps if temp > start]
-    for group, direction in ((below, -1), (above, 1)):
-        if not group:
-            continue
-        end = max(group) if direction > 0 else min(group)
-        # one extra step, so that a sweep never has a single point
-        end = end if end != start else start - TEMP_STEP
-        lines.append(f"dc temp {start:g} {end:g} {direction * TEMP_STEP:g}")
-        for temp in group:
-            point = abs(temp - start) / TEMP_STEP
-            if point != round(point):
-                raise BenchError(f"{temp} C does not lie on the {TEMP_STEP} K grid from {start:g} C")
-            # ngspice gives the last point for an index past the end, so each
-            # point echoes its own temperature for the reader to check
-            index = temps.index(temp)
-            lines += [f'let swept = "temp-sweep"[{round(point)}]', f"echo {tag}_temp {index} $&swept"]
-            lines += record(index, round(point))
-    return lines
 
 
 # ------------------------------------------------------------------
