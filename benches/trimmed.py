@@ -2,37 +2,44 @@
 # trimmed.py   trimmed outputs over temperature and supply
 # ------------------------------------------------------------------
 
-from macro import bench, macro_netlist, production_trim, run, value
+import numpy as np
+
+from macro import bench, carry, checked, macro_netlist, production_trim, run, sweep, values
 from bidtrim.figures import worst_error_pct
 
-POINTS = [(temp, supply) for temp in (-20, 27, 100) for supply in (1.08, 1.20, 1.32)]
+TEMPS    = (-20, 27, 100)
+SUPPLIES = (1.08, 1.20, 1.32)
+LANES    = 8
 
 
-def tag(temp, supply):
-    return f"t{temp + 40}_v{round(supply * 100)}"
+def outputs(index, point):
+    lines = []
+    for lane in range(LANES):
+        lines += [f"let current = i(vsense{lane})[{point}]*1e6", f"echo out{lane} {index} $&current"]
+    return lines
 
 
 def main(env):
     result = production_trim(env)
+    start = float(env["SIGNOFF_TEMP"])
 
-    # the same code at every temperature and supply; option temp moves the kit's models
-    lines = [f"* trimmed outputs at code {result.code}"]
-    lines += macro_netlist(env, supply="vdd vdd 0 1.2", trim_high="1.2", code=result.code)
-    lines.append(".control")
-    for temp, supply in POINTS:
-        lines += [f"option temp={temp}", f"alter vdd dc={supply}"]
-        lines += [f"alter vtrim{bit} dc={supply}" for bit in range(6) if result.code >> bit & 1]
-        lines.append("op")
-        for index in range(8):
-            lines.append(f"let current = i(vsense{index})*1e6")
-            lines.append(f"echo {tag(temp, supply)}_out{index} $&current")
-    lines += [".endc", ".end"]
-    log = run(env["SIGNOFF_DIR"], "trimmed", "\n".join(lines) + "\n")
+    # A direct op at the corner's temperature and another supply missed at tt
+    # (27 C, 1.08 V), so each supply is first reached by a supply sweep from the
+    # corner's own. Its solved levels then replace the lane deck's hints for the
+    # temperature sweeps at that supply.
+    hints = carry(env, "supplies", "vdd", SUPPLIES, float(env["SIGNOFF_VDD"]), code=result.code)
 
     errors = {}
-    for temp, supply in POINTS:
-        currents = [value(log, f"{tag(temp, supply)}_out{index}") for index in range(8)]
-        errors[temp, supply] = worst_error_pct(currents)
+    for supply, levels in zip(SUPPLIES, hints):
+        lines = [f"* trimmed outputs at code {result.code}, {supply} V"]
+        lines += macro_netlist(env, supply=f"vdd vdd 0 {supply}", trim_high="supply", code=result.code,
+                               hints=levels)
+        lines += [".control"] + sweep(TEMPS, start, "trimmed", outputs) + [".endc", ".end"]
+        log = run(env["SIGNOFF_DIR"], f"trimmed_v{round(supply * 100)}", "\n".join(lines) + "\n", direct=True)
+        checked(log, "trimmed_temp", TEMPS)
+        currents = np.column_stack([values(log, f"out{lane}", len(TEMPS)) for lane in range(LANES)])
+        for temp, row in zip(TEMPS, currents):
+            errors[temp, supply] = worst_error_pct(row)
     worst = max(errors, key=errors.get)
 
     print(f"trim_code = {result.code}")
