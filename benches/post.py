@@ -21,6 +21,7 @@ def lanes(log, tag):
 
 
 def trim(log):
+    figures.no_transient_op(log)
     currents = series(read_points(log, "trim_point"), figures.CODES, "trim_point")
     return {
         "lsb_pct": figures.lsb_pct(currents),

@@ -233,3 +233,11 @@ def series(points, count, what):
     if extra:
         raise FigureError(f"{what}: index {extra[0]} out of range")
     return [points[index] for index in range(count)]
+
+
+def no_transient_op(text):
+    """Fails when an operating point of the log was left to ngspice's transient
+    fallback, which stops before the loop has settled and reports no error."""
+    count = len(re.findall(r"(?im)^note: transient op started", text))
+    if count:
+        raise FigureError(f"{count} operating point(s) fell back to a transient one")

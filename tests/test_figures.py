@@ -222,6 +222,13 @@ def test_series_reports_a_missing_lane():
         figures.series({0: 20.0, 2: 20.0}, 3, "lanes")
 
 
+def test_transient_op_fallback_fails_the_log():
+    log = "trim_point 0 16.6\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    with pytest.raises(FigureError, match="2 operating point"):
+        figures.no_transient_op(log + log)
+    figures.no_transient_op("Note: Starting dynamic gmin stepping\ntrim_point 0 16.6\n")
+
+
 def test_range_end_names_both_ends():
     assert figures.range_end("-20") == "cold"
     assert figures.range_end("100.0") == "hot"

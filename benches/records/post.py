@@ -63,6 +63,7 @@ def bit_weights(currents_ua):
 
 
 def trim_codes(log, folder):
+    figures.no_transient_op(log)
     currents = series(read_points(log, "trim_point"), figures.CODES, "trim_point")
     mean_step, weights = bit_weights(currents)
     results = {"step_ua": mean_step}
