@@ -62,6 +62,11 @@ def startup(log):
     }
 
 
+def release(log):
+    regulated = single(log, "release_regulated")
+    return {"ratio": figures.release_ratio(single(log, "release_point"), regulated), "regulated_ua": regulated}
+
+
 def quiescent(log):
     return {"idd_ua": series(read_points(log, "quiescent_idd"), 1, "quiescent_idd")[0]}
 
@@ -88,7 +93,7 @@ def loop(log):
     return {"phase_margin_deg": margin, "crossover_khz": crossover / 1000}
 
 
-BENCHES = {"trim": trim, "outputs": outputs, "line": line, "startup": startup,
+BENCHES = {"trim": trim, "outputs": outputs, "line": line, "startup": startup, "release": release,
            "quiescent": quiescent, "noise": noise, "loop": loop}
 
 

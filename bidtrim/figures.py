@@ -92,6 +92,16 @@ def peak_ratio(peaks_ua, regulated_ua):
     return float(np.max(peaks / regulated))
 
 
+def release_ratio(release_ua, regulated_ua):
+    """Loop current at which the start-up lets go, as a share of the regulated
+    current; a release at or above the regulated current never lets go."""
+    if not regulated_ua > 0:
+        raise FigureError(f"regulated current {regulated_ua} uA is not positive")
+    if not release_ua > 0:
+        raise FigureError(f"release current {release_ua} uA is not positive")
+    return release_ua / regulated_ua
+
+
 # ------------------------------------------------------------------
 # Trim characteristic, one current for each code
 # ------------------------------------------------------------------

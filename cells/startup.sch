@@ -36,18 +36,22 @@ C {sg13g2_pr/rhigh.sym} 160 110 0 0 {name=RR[6:0]
 model=rhigh
 spiceprefix=X
 w=0.5e-6
-l=100e-6
+l=140e-6
 m=1
 b=0
 body=VSS}
 C {lab_pin.sym} 160 80 0 0 {name=l2 lab=X,NR_[1..6]}
 C {lab_pin.sym} 160 140 0 0 {name=l3 lab=NR_[1..6],VSS}
-T {about 14 x R1, rhigh} 180 160 0 0 0.2 0.2 {}
+T {7 x 140 um, about 20 x R1, rhigh} 180 160 0 0 0.2 0.2 {}
 T {The replica resistor is rhigh, not rppd. Its negative TC
 cancels the rise of the PTAT share with temperature, which
-would otherwise move the release from 0.95 of final current
-at -20 C to 0.6 at 100 C. QD and QS run with self-heating
-off (selft=0), as the diodes of the core do.} -40 320 0 0 0.2 0.2 {}
+would otherwise move the release far apart between -20 and
+100 C. Its length sets the release: S falls and MK lets go
+at 0.43 to 0.67 of the regulated current over all corners,
+sigma 0.033 over mismatch. At 7 x 100 um the release reached
+0.91 at fast_hot and -20 C, and a die 5% low in current held
+MK half on at -20 C. QD and QS run with self-heating off
+(selft=0), as the diodes of the core do.} -40 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -20 0 0 {name=QD
 model=npn13G2
 spiceprefix=X

@@ -235,15 +235,17 @@ transient settled within 3.6%. One point of the nine (27 C or -20 C at
 1.32 V) read 6 to 8 uA where its neighbours read 20 uA: its operating point
 failed direct Newton, gmin and source stepping, and ngspice's transient
 operating point that followed ended on a wrong state without an error. The
-bench reads each point from a fresh operating point. This is not mended yet:
-the trimmed bench still has to carry the solution from a converged point, as
-the start-up bench does, or reject a point that fell back.
+bench read each point from a fresh operating point.
 
 In the recorded run crossings, the trim bench failed in the same way for
 seed 30 at ss_bcs_cold (61 of 64 codes) and ff_wcs_hot_low (7 codes). There
 the transient operating points ended near the right state but short of it, so
 the readings scatter by up to 0.3 uA and trim_monotonic and trim_dnl miss for
-that sample alone. This is not mended yet either.
+that sample alone.
+
+The benches now reach their points by sweeps and fail on a fallback (entry
+24), and the cause in the circuit, a start-up that let go too close to the
+regulated current, is mended (entry 25).
 
 21. Error model blind to a short R3
 -----------------------------------
@@ -277,3 +279,59 @@ back to a transient operating point (31 s at -20 C on tt). The model bench
 reaches its fit and judged temperatures by ``dc temp`` sweeps in 1 K steps
 from the corner's temperature and checks the temperature that each point
 echoes.
+
+24. Operating points of the command benches away from the corner
+----------------------------------------------------------------
+
+The hints of the lane deck hold at the corner's own temperature and supply. A
+fresh operating point elsewhere can miss direct Newton: in the trimmed bench
+at tt without mismatch, 27 C and 1.08 V needed source stepping and the three
+points at -20 C fell back to a transient, and the production readings at
+27 C and 1.20 V fell back to a transient in 11 of 30 mismatch samples at
+fast_hot. Those readings gave a trim code all the same, without an error.
+
+The command benches now reach such a point from the corner's own, first by a
+supply sweep in 10 mV steps with the trim pins tied to VDD, then by a
+temperature sweep in 1 K steps, and the swept levels of the hinted nodes
+replace the hints there. The tester's point at 27 C and 1.20 V is found once
+this way before the readings, and the trimmed bench sweeps each supply from
+the corner's temperature. Every command bench fails when an operating point
+falls back to a transient, the sweeps and readings also fail on gmin or
+source stepping, and the post scripts of the trim deck fail a log that shows a
+transient operating point. Without mismatch the trimmed outputs at tt moved by
+at most 8 nA, at the -20 C points that had come from a transient, and a
+trimmed run takes about 30 s at each sign-off corner, where it took 43 to
+160 s.
+
+25. Start-up release too close to the regulated current
+-------------------------------------------------------
+
+Seed 30 (op-amp offset -5 mV, its loop current some 5% low) has two operating
+points at cold. At ss_bcs_cold and code 32, a ``dc temp`` sweep from 27 C down
+to -20 C raises the start-up's hold node S from 0.13 V to 0.52 V, MK conducts,
+and ITEST rises by 1.4%; the sweep up from -20 C starts at S = 0.10 V and
+stays there. The other 29 samples hold S at 0.02 to 0.05 V on both sweeps
+(probe decks at ss_bcs_cold, not kept). Direct Newton, gmin and source
+stepping from the lane deck's hints all missed this sample at -20 C, which is
+the fallback of entry 20.
+
+The cause is the replica leg. MK lets go when QS sinks more than MU sources,
+that is when the copy's current less the current of the replica resistor RR
+exceeds a sixth of the copy. With RR at 7 x 100 um the start-up let go at
+0.59 to 0.91 of the regulated current over the three sign-off corners (new
+release bench, loop broken at VG), 0.91 at fast_hot, -20 C and 1.32 V, so a
+die a few percent low in current kept MK half on. Before the cause was found,
+three ways of carrying the solution from code to code in the trim deck were
+tried (a swept source driving the pins through B sources, the level of S
+solved by a temperature sweep and passed to the hints, and every hinted level
+solved at code 32 passed to all codes); each still fell back or needed gmin
+stepping at ss_bcs_cold or ff_wcs_hot_low, and none was kept.
+
+RR is now 7 x 140 um (14 drawn units of 70 um in the same columns). The
+start-up lets go at 0.43 to 0.67 of the regulated current over the sign-off
+and crossing corners, with a sigma of 0.033 over 30 mismatch samples at
+fast_hot, -20 C and 1.32 V (largest 0.76, seed 30). Seed 30 then holds S at
+0.026 V at ss_bcs_cold on both sweeps, and all 30 samples of the trim bench at
+ss_bcs_cold converge directly at every code. The power-up overshoot at
+slow_cold moved from 5.52 to 5.49 times, so the release does not set it
+(entry 11). The project's row startup_release bounds the release at 0.8.

@@ -538,7 +538,7 @@ mos sg13_lv_pmos  15.5  119.5  1 10 1  S  VG VDD VDD
 npn_device 35.0 118.5 X X
 npn_device 41.7 118.5 S X
 mos sg13_lv_nmos  48.5  118.5  1  1 1  VG S  VSS VSS
-resistor_chain rhigh 0.5 50 4.0 2.0 186.0 14 X VSS RR
+resistor_chain rhigh 0.5 70 4.0 2.0 196.0 14 X VSS RR
 mim 68.5 178.0 10 VDD S
 mos sg13_lv_pmos 103.4  242.0  0.3 200 1  W  VSS VDD VDD  -90.0
 mos sg13_lv_pmos 107.6  237.0  0.3 200 1  S  VSS W   W    -87.0

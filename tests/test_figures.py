@@ -79,6 +79,16 @@ def test_tap_shift_refuses_a_bad_reading(settled, regulated):
         figures.tap_shift_mv(settled, regulated)
 
 
+def test_release_ratio_known_answer():
+    assert figures.release_ratio(11.0, 20.0) == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("release, regulated", [(10.0, 0.0), (0.0, 20.0), (10.0, float("nan"))])
+def test_release_ratio_refuses_a_missing_current(release, regulated):
+    with pytest.raises(FigureError):
+        figures.release_ratio(release, regulated)
+
+
 def test_peak_ratio_known_answer():
     # lane 1 peaks at 30 uA against its own 20 uA, lane 0 at 1.2 times
     assert figures.peak_ratio([24.0, 30.0], [20.0, 20.0]) == pytest.approx(1.5)

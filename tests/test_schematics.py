@@ -53,7 +53,7 @@ DEVICES = {
         "sg13_lv_pmos 1u/10u ng=1":     1,
         "sg13_lv_pmos 0.3u/200u ng=1":  2,
         "sg13_lv_nmos 1u/1u ng=1":      1,
-        "rhigh 0.5e-6/100e-6":          7,
+        "rhigh 0.5e-6/140e-6":          7,
         "npn13G2 Nx=1":                 2,
         "cap_cmim 10e-6/10e-6":         1,
     },

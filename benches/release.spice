@@ -1,0 +1,53 @@
+* release.spice   start-up release against the regulated loop current
+
+* The loop is broken at VG, which a source sweeps from near off (VDD - 0.1 V)
+* down through the regulated point, so that every point is an easy operating
+* point with no zero state to fall into. The regulated point is where the taps
+* of the core meet (the op-amp would hold them there); the release point is
+* where the start-up's hold node S falls through VDD/2 and MK lets go. ITEST,
+* forced as on the tester, carries the loop current at code 32, so its two
+* readings give the release as a share of the regulated current.
+vdd vdd 0 {vdd}
+xbg   vdd 0 vg amp bandgap
+xtrim vdd 0 vg TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 iref trim_array
+xdist vdd 0 iref o7 o6 o5 o4 o3 o2 o1 o0 itest dist_mirror
+.include code32.spice
+
+* lane outputs held at a lane's bias level, ITEST forced as on the tester
+vlanes lanes 0 0.36
+rlane0 o0 lanes 1
+rlane1 o1 lanes 1
+rlane2 o2 lanes 1
+rlane3 o3 lanes 1
+rlane4 o4 lanes 1
+rlane5 o5 lanes 1
+rlane6 o6 lanes 1
+rlane7 o7 lanes 1
+rforce itest forced 100
+vforce forced 0 0.6
+
+* the op-amp output drives nothing but its own load
+ramp amp 0 1g
+vvg vg 0 {vdd-0.1}
+
+.control
+op
+let supply = v(vdd)
+let top = supply - 0.1
+let bottom = supply - 0.8
+dc vvg $&top $&bottom -1m
+let taps = v(xbg.vb_tap) - v(xbg.va_tap)
+let itest = i(vforce)*1e6
+let half = v(vdd)/2
+let hold = v(xbg.xstart_s) - half
+* the regulated crossing is the last, at the highest current of the sweep
+meas dc regulated_vg when taps=0 cross=last
+meas dc regulated_ua find itest when taps=0 cross=last
+meas dc release_vg when hold=0 fall=1
+meas dc release_ua find itest when hold=0 fall=1
+echo "release_regulated 0 $&regulated_ua"
+echo "release_point 0 $&release_ua"
+echo "release_vg 0 $&release_vg"
+echo "release_vg 1 $&regulated_vg"
+.endc
+.end
