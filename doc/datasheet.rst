@@ -19,10 +19,11 @@ The reference is a Banba current-mode bandgap. One two-stage Miller op-amp
 forces the two diode nodes equal, so each of the matched branch PMOS carries
 a PTAT current VT ln(8)/R3 and a CTAT current Vf/R2. R2/R3 is chosen so that
 the rising rppd resistance cancels in the output current. A start-up circuit
-holds the loop out of its zero state until a replica diode conducts. A 6-bit
-binary-weighted PMOS trim array copies the branch current into the reference
-current IREF, and a cascoded PMOS distribution mirror turns IREF into the
-outputs.
+holds the loop out of its zero state until a replica diode conducts, and lets
+go at about half of the regulated current (start-up release in section 5). A
+6-bit binary-weighted PMOS trim array copies the branch current into the
+reference current IREF, and a cascoded PMOS distribution mirror turns IREF into
+the outputs.
 
 The macro has no logic. The trim pins are static CMOS levels from the SoC's
 fuse or register bank, so there is no logic testbench, reset test or digital

@@ -226,10 +226,10 @@ The full run is listed below.
 
 ======== ==============================================
 Command  ``make function_seeds JOBS=8``
-Commit   f71fee2
-Date     2026-12-25, 17:17 UTC
-Wall     31.5 min on 8 cores
-Result   180 samples, 2 miss 5%
+Commit   c919224
+Date     2026-12-26, 02:28 UTC
+Wall     10.2 min on 8 cores
+Result   180 samples, 0 miss 5%
 ======== ==============================================
 
 The worst error of each sample is summarised below.
@@ -239,18 +239,21 @@ Bench    Corner    Max     Mean    Sigma   Miss 5%
 ======== ========= ======= ======= ======= ===========
 function tt        1.25%   0.77%   0.22%   0
 function slow_cold 2.02%   1.00%   0.37%   0
-function fast_hot  3.64%   1.05%   0.62%   0
-trimmed  tt        61.20%  3.21%   10.96%  1 (seed 30)
+function fast_hot  2.02%   0.95%   0.39%   0
+trimmed  tt        1.97%   1.21%   0.39%   0
 trimmed  slow_cold 2.03%   1.17%   0.37%   0
-trimmed  fast_hot  70.57%  3.52%   12.67%  1 (seed 30)
+trimmed  fast_hot  2.45%   1.25%   0.41%   0
 ======== ========= ======= ======= ======= ===========
 
-Both misses are seed 30, whose power-up transient settles within 3.6%. In
-each, one of the nine points of the trimmed bench (tt at -20 C and 1.32 V,
-fast_hot at 27 C and 1.32 V) read 6 to 8 uA while its neighbours read 20 uA:
-the operating point failed every method and ngspice's transient operating
-point ended on a wrong state without an error (design failure 20). Without
-that seed the trimmed bench's worst error is 2.0%.
+Every operating point of these runs was found without a transient fallback:
+the command benches fail a run with one (design failure 24), and every sample
+gave a figure. Seed 30 reads 2.45% at fast_hot in the trimmed bench, its worst.
+
+An earlier run of this target on commit f71fee2 (2026-12-25, 31.5 min) had 2
+misses, both seed 30 in the trimmed bench (61.2% at tt and 70.6% at fast_hot):
+one of the nine points read 6 to 8 uA after its operating point fell back to a
+transient one that ended on a wrong state (design failures 20 and 25). The
+function bench of that run read up to 3.64% at fast_hot.
 
 5. Trim bit weights
 -------------------
