@@ -64,7 +64,8 @@ def startup(log):
 
 def release(log):
     regulated = single(log, "release_regulated")
-    return {"ratio": figures.release_ratio(single(log, "release_point"), regulated), "regulated_ua": regulated}
+    return {"ratio": figures.release_ratio(single(log, "release_point"), regulated), "regulated_ua": regulated,
+            "restoring_mv": -single(log, "release_taps")}
 
 
 def quiescent(log):

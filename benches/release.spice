@@ -49,5 +49,9 @@ echo "release_regulated 0 $&regulated_ua"
 echo "release_point 0 $&release_ua"
 echo "release_vg 0 $&release_vg"
 echo "release_vg 1 $&regulated_vg"
+* the restoring difference that the op-amp sees where the start-up lets go
+let taps_mv = taps*1000
+meas dc restoring find taps_mv when hold=0 fall=1
+echo "release_taps 0 $&restoring"
 .endc
 .end
