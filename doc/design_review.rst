@@ -40,12 +40,19 @@ The table below holds one row for each finding.
        10 uA a lane; start-up rows without mismatch would call the hang settled.
      - blocker
      - The start-up releases when a replica npn13G2 leg conducts (copy current
-       against a one-unit pull-up). A design-time DC sweep of VG with the core
-       and the start-up, not kept in the project, put the release at 0.62 to
-       0.78 of final at the sign-off corners. startup_not_stuck is 16 uA.
-     - startup_settling, startup_not_stuck and startup_regulated at every
-       corner and both ends of temperature and supply; the 30-seed start-up run
-       is pending
+       against a one-unit pull-up). The release bench (loop broken at VG) puts
+       it at 0.43 to 0.67 of the regulated current since the replica resistor
+       was lengthened to mend a start-up that stayed half on (failure 25).
+       The restoring difference there is below 3 sigma of the offset at -20 C
+       at slow_cold (0.3 and 1.9 mV) and tt at 1.08 V (4.0 mV); no length of
+       the rhigh replica keeps both this edge and the half-on edge clear at
+       every corner. No die hung in the recorded start-up runs, because the
+       loop current passes above its final value and settles from above.
+       startup_not_stuck is 16 uA.
+     - startup_release, startup_settling, startup_not_stuck and
+       startup_regulated at every corner and both ends of temperature and
+       supply; the recorded run startup_seeds; the release bench prints the
+       restoring difference as release.restoring_mv
    * - 3
      - With only VG exported, a loop probe at the drawn bandgap's port breaks
        nothing, and signoff replaces a deck's own copy of the cell.

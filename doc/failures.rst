@@ -335,3 +335,38 @@ fast_hot, -20 C and 1.32 V (largest 0.76, seed 30). Seed 30 then holds S at
 ss_bcs_cold converge directly at every code. The power-up overshoot at
 slow_cold moved from 5.52 to 5.49 times, so the release does not set it
 (entry 11). The project's row startup_release bounds the release at 0.8.
+
+The earlier release had its reason: the design review asked that the
+op-amp see a restoring difference above 3 sigma of its offset (6 mV) where
+the start-up lets go. Below about 0.55 of the regulated current at -20 C the
+diodes of the core hardly conduct and the taps stay equal, so a release there
+leaves the loop little to climb on. The release bench prints that difference:
+at -20 C it is 0.3 and 1.9 mV at slow_cold and 4.0 and 11.2 mV at tt (1.08 and
+1.32 V), and 20 mV or more elsewhere. With rhigh in the replica and rppd in the
+core the release moves by a factor of 1.38 between slow_cold and fast_hot at
+-20 C, while the window between that edge and the point where MK stays half on
+spans about 1.64 (0.56 to 0.92 of the regulated current at 6 mV), so no length
+of RR keeps both ends three sigma of mismatch away. The longer RR was kept
+because no die hung: on power-up the loop current passes far above its
+regulated value (startup_overshoot) and settles from above. Every sample of
+the recorded run startup_seeds settled, seed 30 (-4.2 mV at slow_cold, the
+sign that opposes the restoring difference) among them, and 1 ms ramps of
+seeds 30, 22 and 5 at slow_cold, -20 C and 1.08 V ended on their regulated
+solutions within 0.01% (probe runs from the record's folders, not kept). A
+replica that tracks R1 across corners, in rppd, would need some 1.9 mm of
+0.5 um strip at the copy's current and is not drawn.
+
+26. Swept reference of the start-up records at 100 C
+----------------------------------------------------
+
+In the recorded run startup_seeds at commit c919224, seeds 2, 4 and 18 missed
+1% at 100 C and 1.32 V (slow_cold once, fast_hot twice), with the settled
+current above the reference. Run again alone, a direct operating point at
+100 C and a transient to 61 us agree with the settled current within 0.02%,
+and the reference that the bench takes from its temperature sweep from 27 C
+is 1.2 to 1.3% low; with the earlier replica resistor seed 18's sweep and
+transient agree. In each of the three the operating point at the start of a
+sweep fell back to a transient one (as it did in 11 other runs of the 360 of
+the 10 us ramp, which did not miss), and for seed 18 the nodes of the two
+solutions differ by about 1 mV on VG and VQ2 alone. Why the sweep ends there is not settled, and
+the bench still takes its reference from the sweep.

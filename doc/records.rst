@@ -161,10 +161,10 @@ The full run is listed below.
 
 ======== ==============================================
 Command  ``make startup_seeds JOBS=8``
-Commit   f71fee2
-Date     2026-12-25, 17:53 UTC
-Wall     47.2 min on 8 cores
-Result   720 samples judged, 2 miss 1%
+Commit   c919224
+Date     2026-12-26, 02:38 UTC
+Wall     52.2 min on 8 cores
+Result   720 samples judged, 3 miss 1%
 ======== ==============================================
 
 The worst figures over the 30 samples of each event, corner, temperature and
@@ -174,45 +174,58 @@ transient as a ratio to the regulated current.
 ======== ========= ====== ====== ========= ========= ====== =======
 Event    Corner    Temp   Supply Worst err Least     Peak   Miss 1%
 ======== ========= ====== ====== ========= ========= ====== =======
-10 us    tt        -20 C  1.08 V 0.005%    19.11 uA  4.66   0
-10 us    tt        -20 C  1.32 V 0.002%    18.96 uA  5.01   0
-10 us    tt        100 C  1.08 V 0.010%    18.87 uA  1.30   0
-10 us    tt        100 C  1.32 V 0.018%    18.78 uA  1.56   0
-10 us    slow_cold -20 C  1.08 V 0.009%    17.49 uA  5.56   0
-10 us    slow_cold -20 C  1.32 V 0.066%    17.38 uA  5.98   0
-10 us    slow_cold 100 C  1.08 V 0.017%    17.30 uA  1.71   0
-10 us    slow_cold 100 C  1.32 V 1.160%    17.23 uA  2.05   1
-10 us    fast_hot  -20 C  1.08 V 0.382%    21.20 uA  3.74   0
-10 us    fast_hot  -20 C  1.32 V 3.838%    20.99 uA  4.05   1
-10 us    fast_hot  100 C  1.08 V 0.015%    20.91 uA  1.00   0
-10 us    fast_hot  100 C  1.32 V 0.459%    20.86 uA  1.04   0
-1 us     tt        -20 C  1.08 V 0.008%    19.11 uA  4.22   0
-1 us     tt        -20 C  1.32 V 0.003%    18.96 uA  4.45   0
-1 us     tt        100 C  1.08 V 0.011%    18.87 uA  2.22   0
-1 us     tt        100 C  1.32 V 0.017%    18.78 uA  2.57   0
-1 ms     tt        -20 C  1.08 V 0.001%    19.11 uA  2.86   0
-1 ms     tt        -20 C  1.32 V 0.001%    18.96 uA  2.91   0
+10 us    tt        -20 C  1.08 V 0.005%    19.11 uA  4.64   0
+10 us    tt        -20 C  1.32 V 0.015%    18.96 uA  4.97   0
+10 us    tt        100 C  1.08 V 0.010%    18.87 uA  1.23   0
+10 us    tt        100 C  1.32 V 0.019%    18.78 uA  1.48   0
+10 us    slow_cold -20 C  1.08 V 0.009%    17.49 uA  5.53   0
+10 us    slow_cold -20 C  1.32 V 0.197%    17.38 uA  5.94   0
+10 us    slow_cold 100 C  1.08 V 0.018%    17.30 uA  1.67   0
+10 us    slow_cold 100 C  1.32 V 1.246%    17.23 uA  2.00   1
+10 us    fast_hot  -20 C  1.08 V 0.002%    21.11 uA  3.76   0
+10 us    fast_hot  -20 C  1.32 V 0.023%    20.94 uA  4.04   0
+10 us    fast_hot  100 C  1.08 V 0.005%    20.91 uA  1.00   0
+10 us    fast_hot  100 C  1.32 V 1.313%    20.79 uA  1.02   2
+1 us     tt        -20 C  1.08 V 0.008%    19.11 uA  4.16   0
+1 us     tt        -20 C  1.32 V 0.016%    18.96 uA  4.41   0
+1 us     tt        100 C  1.08 V 0.012%    18.87 uA  2.16   0
+1 us     tt        100 C  1.32 V 0.018%    18.78 uA  2.52   0
+1 ms     tt        -20 C  1.08 V 0.001%    19.11 uA  2.83   0
+1 ms     tt        -20 C  1.32 V 0.013%    18.96 uA  2.88   0
 1 ms     tt        100 C  1.08 V 0.001%    18.87 uA  1.01   0
-1 ms     tt        100 C  1.32 V 0.021%    18.78 uA  1.01   0
-brownout tt        -20 C  1.08 V 0.002%    19.11 uA  3.34   0
-brownout tt        -20 C  1.32 V 0.001%    18.96 uA  3.44   0
-brownout tt        100 C  1.08 V 0.002%    18.87 uA  2.05   0
-brownout tt        100 C  1.32 V 0.020%    18.78 uA  2.23   0
+1 ms     tt        100 C  1.32 V 0.024%    18.78 uA  1.01   0
+brownout tt        -20 C  1.08 V 0.002%    19.11 uA  3.28   0
+brownout tt        -20 C  1.32 V 0.014%    18.96 uA  3.37   0
+brownout tt        100 C  1.08 V 0.002%    18.87 uA  1.91   0
+brownout tt        100 C  1.32 V 0.022%    18.78 uA  2.10   0
 ======== ========= ====== ====== ========= ========= ====== =======
 
 No sample stayed in the zero state: the least settled current is 17.2 uA, above
-the 16 uA of startup_not_stuck. Two samples miss 1% at 20 us after the ramp,
-one at slow_cold (100 C, 1.32 V, 1.16%) and one at fast_hot (-20 C, 1.32 V,
-3.84%). Both are seed 30, whose tap offset is the largest of the 30 (-5.0 mV
-at tt, 2.5 sigma). The fast_hot case was run again alone with the transient
-extended to 101 us: lane 0 read 22.74 uA at 31 us, 22.28 uA at 51 us and
-21.93 uA at 101 us, against 21.90 uA for its regulated solution, so the loop
-does reach the right state, with a slow tail of some 40 us. The restoring
-difference at the start-up's release is small against an offset of that size,
-which the design review asked to keep above 3 sigma of the offset (the offset
-is the missed amp_offset row). The slow_cold case was not run again. The peaks reach 6 times the
-regulated current at -20 C, the overshoot that the project row
-startup_overshoot holds.
+the 16 uA of startup_not_stuck. Seed 30, whose tap offset is the largest of the
+30 (-5.0 mV at tt, 2.5 sigma), now settles within 0.03% at fast_hot, -20 C and
+1.32 V, where it read 3.84% with the shorter replica resistor (design failure
+25), and within 0.58% at slow_cold, 100 C and 1.32 V.
+
+Three samples miss 1%, all at 100 C and 1.32 V: seed 2 at slow_cold (1.25%),
+and seeds 4 and 18 at fast_hot (1.14% and 1.31%). In each the settled current
+is above the bench's regulated reference. The three were run again alone,
+from the run folders of this record with the control section replaced: a
+direct operating point at 100 C read 18.78, 20.99 and 21.63 uA for lane 0, and
+a transient to 61 us read the same within 0.02%, while the reference of the
+record, from its temperature sweep from 27 C, read 18.55, 20.76 and 21.35 uA.
+For seed 18 the old replica resistor, run the same way, gives 21.63 uA from
+both the sweep and the transient. The misses therefore come from the
+temperature sweep that the bench takes its reference from, which ended 1.2 to
+1.3% low in these three samples, and not from the start-up. The bench is not
+mended yet, and the row stays listed (signoff/pending, startup_mismatch).
+
+The peaks reach 5.9 times the regulated current at -20 C, the overshoot that
+the project row startup_overshoot holds.
+
+An earlier run of this target on commit f71fee2 (2026-12-25, 47.2 min, shorter
+replica resistor) had 2 misses, both seed 30: slow_cold at 100 C and 1.32 V
+(1.16%) and fast_hot at -20 C and 1.32 V (3.84%), the second a slow tail of
+some 40 us after the start-up let go close to the regulated current.
 
 4. Production trim over mismatch seeds
 --------------------------------------
