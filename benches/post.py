@@ -50,6 +50,7 @@ def line(log):
 
 def startup(log):
     end = figures.range_end(os.environ.get("SIGNOFF_TEMP"))
+    figures.check_reference_temp(single(log, f"startup_reference_{end}"), end)
     settled = lanes(log, "startup_settled")
     regulated = lanes(log, f"startup_regulated_{end}")
     return {

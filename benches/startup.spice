@@ -1,34 +1,43 @@
 * startup.spice   supply ramp against the regulated operating point
 
-* The regulated solution is found by a temperature sweep from 27 C, where the
-* nodeset of lanes.spice holds, to each end of the range: a direct operating
-* point at -20 C often failed and fell back to a transient one in the zero
-* state. Both ends are printed and the post script keeps the run's own. The
-* transient then starts every node at zero at the run's temperature and ramps
-* the supply over 10 us from 1 us. The op-amp input difference (mV) of the
-* regulated solution is printed beside the one at the end of the transient.
-* Their distance cancels the offset of a mismatch sample, but a start-up that
-* never lets go shifts both alike.
+* The regulated solution is found by a temperature sweep to each end of the
+* range, from where the nodeset of lanes.spice holds for the run's supply
+* (-20 C at 1.08 V, 27 C at 1.20 V, 100 C at 1.32 V). From 27 C at 1.32 V the
+* first operating point fell back to a transient one in some mismatch samples,
+* and three of those sweeps ended 1.2 to 1.3% low at 100 C. Both ends are
+* printed with the temperature they were read at, and the post script keeps
+* the run's own. The transient then starts every node at zero at the run's
+* temperature and ramps the supply over 10 us from 1 us. The op-amp input
+* difference (mV) of the regulated solution is printed beside the one at the
+* end of the transient. Their distance cancels the offset of a mismatch
+* sample, but a start-up that never lets go shifts both alike.
 vdd vdd 0 dc {vdd} pulse(0 {vdd} 1u 10u 10u 1 2)
 .include lanes.spice
 .include code32.spice
 
+.csparam hint_temp = {vdd > 1.25 ? 100 : (vdd < 1.15 ? -20 : 27)}
+
 .control
-dc temp 27 -20 -1
-let last = length(i(vsense0)) - 1
+* one step past each end, so that no sweep has a single point
+let cold = hint_temp + 20
+let hot = 100 - hint_temp
+dc temp $&hint_temp -21 -1
+let at = "temp-sweep"[cold]
+echo "startup_reference_cold 0 $&at"
 foreach lane 0 1 2 3 4 5 6 7
-  let regulated = i(vsense$lane)[last]*1e6
+  let regulated = i(vsense$lane)[cold]*1e6
   echo "startup_regulated_cold $lane $&regulated"
 end
-let inputs = (v(xdut.xbg.vb_tap)[last] - v(xdut.xbg.va_tap)[last])*1000
+let inputs = (v(xdut.xbg.vb_tap)[cold] - v(xdut.xbg.va_tap)[cold])*1000
 echo "startup_inputs_regulated_cold 0 $&inputs"
-dc temp 27 100 1
-let last = length(i(vsense0)) - 1
+dc temp $&hint_temp 101 1
+let at = "temp-sweep"[hot]
+echo "startup_reference_hot 0 $&at"
 foreach lane 0 1 2 3 4 5 6 7
-  let regulated = i(vsense$lane)[last]*1e6
+  let regulated = i(vsense$lane)[hot]*1e6
   echo "startup_regulated_hot $lane $&regulated"
 end
-let inputs = (v(xdut.xbg.vb_tap)[last] - v(xdut.xbg.va_tap)[last])*1000
+let inputs = (v(xdut.xbg.vb_tap)[hot] - v(xdut.xbg.va_tap)[hot])*1000
 echo "startup_inputs_regulated_hot 0 $&inputs"
 tran 20n 31u uic
 foreach lane 0 1 2 3 4 5 6 7

@@ -239,6 +239,13 @@ def test_transient_op_fallback_fails_the_log():
     figures.no_transient_op("Note: Starting dynamic gmin stepping\ntrim_point 0 16.6\n")
 
 
+def test_reference_temperature_must_be_the_ends_own():
+    figures.check_reference_temp(-20.0, "cold")
+    figures.check_reference_temp(100.0, "hot")
+    with pytest.raises(FigureError, match="99"):
+        figures.check_reference_temp(99.0, "hot")
+
+
 def test_range_end_names_both_ends():
     assert figures.range_end("-20") == "cold"
     assert figures.range_end("100.0") == "hot"

@@ -31,6 +31,7 @@ def lanes(log, tag):
 
 def startup(log, folder):
     end = figures.range_end(os.environ.get("SIGNOFF_TEMP"))
+    figures.check_reference_temp(series(read_points(log, f"startup_reference_{end}"), 1, "reference")[0], end)
     regulated = lanes(log, f"startup_regulated_{end}")
     settled = lanes(log, "startup_settled")
     peak = lanes(log, "startup_peak")

@@ -5,26 +5,37 @@
 * The including deck gives the supply source and, by .csparam, the print step
 * (step), the start of the window searched for the peak (watch) and the end of
 * the transient (stop), which is also the instant judged.
-* The regulated solution of this sample is found by a temperature sweep from
-* 27 C, where the nodeset of lanes.spice holds, to each end of the range; both
-* ends are printed and the post script keeps the run's own.
+* The regulated solution of this sample is found by a temperature sweep to
+* each end of the range, from where the nodeset of lanes.spice holds for the
+* run's supply (-20 C at 1.08 V, 27 C at 1.20 V, 100 C at 1.32 V). From 27 C
+* at 1.32 V the first operating point fell back to a transient one in some
+* samples, and three of those sweeps ended 1.2 to 1.3% low at 100 C. Both ends
+* are printed with the temperature they were read at, and the post script
+* keeps the run's own.
 
 .include ../lanes.spice
 .include ../code32.spice
 
 .save i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7)
 
+.csparam hint_temp = {vdd > 1.25 ? 100 : (vdd < 1.15 ? -20 : 27)}
+
 .control
-dc temp 27 -20 -1
-let last = length(i(vsense0)) - 1
+* one step past each end, so that no sweep has a single point
+let cold = hint_temp + 20
+let hot = 100 - hint_temp
+dc temp $&hint_temp -21 -1
+let at = "temp-sweep"[cold]
+echo "startup_reference_cold 0 $&at"
 foreach lane 0 1 2 3 4 5 6 7
-  let regulated = i(vsense$lane)[last]*1e6
+  let regulated = i(vsense$lane)[cold]*1e6
   echo "startup_regulated_cold $lane $&regulated"
 end
-dc temp 27 100 1
-let last = length(i(vsense0)) - 1
+dc temp $&hint_temp 101 1
+let at = "temp-sweep"[hot]
+echo "startup_reference_hot 0 $&at"
 foreach lane 0 1 2 3 4 5 6 7
-  let regulated = i(vsense$lane)[last]*1e6
+  let regulated = i(vsense$lane)[hot]*1e6
   echo "startup_regulated_hot $lane $&regulated"
 end
 

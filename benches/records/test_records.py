@@ -95,8 +95,8 @@ def test_operating_point_outside_sweep_fails():
 # Start-up figures
 # ------------------------------------------------------------------
 
-def startup_log(settled, regulated=20.0, peak=30.0):
-    lines = []
+def startup_log(settled, regulated=20.0, peak=30.0, cold_at=-20):
+    lines = [f"startup_reference_cold 0 {cold_at}", "startup_reference_hot 0 100"]
     for lane in range(8):
         lines += [f"startup_regulated_cold {lane} {regulated}", f"startup_regulated_hot {lane} 99.0",
                   f"startup_settled {lane} {settled[lane]}",
@@ -121,6 +121,18 @@ def test_startup_worst_lane_and_peak():
 def test_startup_zero_state_reference_fails():
     with pytest.raises(FigureError):
         post.startup(startup_log([0.01] * 8, regulated=0.01), ".")
+
+
+def test_startup_reference_at_another_temperature_fails():
+    with pytest.raises(FigureError, match="-19"):
+        post.startup(startup_log([20.0] * 8, cold_at=-19), ".")
+
+
+def test_startup_missing_reference_temperature_fails():
+    log = "\n".join(line for line in startup_log([20.0] * 8).splitlines()
+                    if not line.startswith("startup_reference_cold"))
+    with pytest.raises(FigureError):
+        post.startup(log, ".")
 
 
 def test_startup_missing_lane_fails():
