@@ -301,7 +301,10 @@ source stepping, and the post scripts of the trim deck fail a log that shows a
 transient operating point. Without mismatch the trimmed outputs at tt moved by
 at most 8 nA, at the -20 C points that had come from a transient, and a
 trimmed run takes about 30 s at each sign-off corner, where it took 43 to
-160 s.
+160 s. The trim deck itself still starts each code from the hints: at
+ff_wcs_hot_low, which runs 1.08 V at 100 C against hints set for -20 C at that
+supply, samples 22 and 30 fell back at 15 and 13 codes in the recorded run
+crossings at 2dda270 and gave no trim figure.
 
 25. Start-up release too close to the regulated current
 -------------------------------------------------------

@@ -22,13 +22,16 @@ cells, decks and configurations before its runs, and its summary
 files changed while it ran. A row that misses is printed as missed and does
 not stop the target.
 
-The records of sections 1 to 5 were made on commit f71fee2 in a fresh clone,
-on 8 cores (``JOBS=8``), one target after the other, and each later section
+The records of sections 2 and 5 were made on commit f71fee2 in a fresh clone,
+on 8 cores (``JOBS=8``), one target after the other, and each other section
 names its own commit. Earlier records of the schematic core before it was
-drawn (commit f50fbf3) are replaced by these. No circuit, layout or bench that
-the records read changed between f71fee2 and the later commits, apart from
-the leaf schematics of section 7, whose netlists are the same device for
-device and in the same order.
+drawn (commit f50fbf3) are replaced by these. Between f71fee2 and c919224 the
+leaf schematics were redrawn (section 7, the same netlists device for device)
+and the command benches changed (design failure 24). At c919224 the start-up's
+replica resistor was lengthened (design failure 25); sections 1, 3 and 4 were
+run again on it, and sections 2, 5, 6 and 8 were not. That change moves only
+the start-up's release, so their figures at the regulated point are expected
+to hold, but they were not rerun.
 
 1. Crossings
 ------------
@@ -59,55 +62,55 @@ The full run is listed below.
 
 ======== ==============================================
 Command  ``make crossings JOBS=8``
-Commit   f71fee2
-Date     2026-12-25, 18:40 UTC
-Wall     about 60 min of runs on 8 cores, in two parts
-Result   47 met, 13 missed, 5 stretch rows missed
+Commit   2dda270
+Date     2026-12-26, 03:30 UTC
+Wall     51.1 min on 8 cores
+Result   47 met, 10 missed, 5 stretch rows missed,
+         3 rows without a figure at ff_wcs_hot_low
 ======== ==============================================
 
-The target was stopped after the runs without mismatch at fs, when the machine
-session that ran it ended. Its last step (the trim and outputs benches at fs
-over the 30 samples, 4 min) was then run again by hand with the command that
-the target uses, in the same clone and on the same commit, and the summary was
-made from the complete set of run folders. The summary's own wall figure
-(72 min) counts the time between the two parts.
-
-The worst figure of each row at each crossing is given below, against the
-limit of that row. Rows with samples give the worst sample, or the statistic
-that the row names.
+The target ended with an error because three rows had no figure; its summary
+was written all the same. The worst figure of each row at each crossing is
+given below, against the limit of that row. Rows with samples give the worst
+sample, or the statistic that the row names.
 
 ================= ============ =========== ============== ============== ======== =========
 Row               Limit        ss_bcs_cold ff_bcs_hot_low ff_wcs_hot_low sf       fs
 ================= ============ =========== ============== ============== ======== =========
 line_regulation   <= 2 %       0.163       0.302          0.282          0.203    0.202
-loop_phase_margin >= 50 deg    79.6        80.6           84.0           82.9     83.4
-startup_settling  <= 1 %       0.0081      0.0031         0.0075         0.0079   0.0099
-startup_not_stuck >= 16 uA     22.21       22.35          18.50          20.16    20.15
-startup_regulated <= 2 mV      0.229       0.167          0.080          0.144    0.229
-startup_overshoot <= 1.5       4.81        3.77           3.87           4.94     2.81
-trim_step         0.5 to 1.5 % 0.820       0.800          0.668          0.735    0.733
-trim_monotonic    0 steps      7           0              0              0        0
-trim_dnl          <= 0.5 LSB   2.95        0.144          0.807          0.171    0.168
-trim_range        code 2 to 61 10.1        9.3            55.4           20.6     20.2
+loop_phase_margin >= 50 deg    79.6        80.5           84.0           82.9     83.4
+startup_settling  <= 1 %       0.0086      0.0040         0.0086         0.0079   0.0099
+startup_not_stuck >= 16 uA     22.21       22.35          18.50          20.16    20.14
+startup_regulated <= 2 mV      0.229       0.170          0.088          0.144    0.230
+startup_overshoot <= 1.5       4.80        3.75           3.80           4.92     2.74
+trim_step         0.5 to 1.5 % 0.820       0.800          none           0.735    0.733
+trim_monotonic    0 steps      0           0              none           0        0
+trim_dnl          <= 0.5 LSB   0.181       0.144          none           0.171    0.169
+trim_range        code 2 to 61 9.7         8.7            55.4           20.6     20.2
 output_matching   <= 1 %       0.332       0.278          0.295          0.320    0.317
 amp_offset        <= 0.6 mV    1.60        1.93           2.06           1.90     2.02
 untrimmed_spread  <= 0.02      0.0222      0.0284         0.0292         0.0262   0.0275
 ================= ============ =========== ============== ============== ======== =========
 
-Every row now has a figure at every crossing. startup_overshoot and amp_offset
-miss at every crossing as they do at the sign-off corners, and untrimmed_spread
-is a stretch row that misses everywhere.
+startup_overshoot and amp_offset miss at every crossing as they do at the
+sign-off corners, and untrimmed_spread is a stretch row that misses everywhere.
 
-The misses of trim_monotonic and trim_dnl come from seed 30 alone, at
-ss_bcs_cold and ff_wcs_hot_low. In that sample the trim bench's operating
-point fell through gmin and source stepping to a transient operating point on
-61 of the 64 codes at ss_bcs_cold and on 7 at ff_wcs_hot_low, and a transient
-operating point stops before the loop has settled to the bench's tolerance.
-The readings of seed 30 at ss_bcs_cold scatter by up to 0.3 uA about a straight
-line (code 1 reads below code 0), while every other sample at that crossing
-converged on every code and meets both rows. It is the same failure as the
-trimmed bench's seed 30 in the function_seeds record, and stays listed as an
-open item of the benches, not of the trim array.
+At ss_bcs_cold every sample of the trim bench, seed 30 among them, now finds
+every operating point directly, and trim_monotonic and trim_dnl are met: the
+start-up there no longer stays half on (design failure 25). At ff_wcs_hot_low
+samples 22 and 30 give no figure for trim_step, trim_monotonic and trim_dnl,
+because 15 and 13 of their 64 codes fell back to transient operating points,
+which the post script of the trim deck now refuses (design failure 24). The
+hints of the lane deck pair 1.08 V with -20 C, and this crossing runs 1.08 V
+at 100 C: every code of every sample there needs gmin stepping. The trim deck
+still starts each code from those hints, so this stays an open item of the
+bench (signoff/pending, crossings_trim_fallback).
+
+An earlier run of this target on commit f71fee2 (2026-12-25, with the shorter
+replica resistor and a trim post script that accepted transient operating
+points) met 47 rows and missed 13: trim_monotonic and trim_dnl missed for
+seed 30 at ss_bcs_cold (7 steps, 2.95 LSB) and ff_wcs_hot_low (0.81 LSB), from
+readings of transient operating points scattered by up to 0.3 uA.
 
 2. Output compliance
 --------------------
