@@ -116,7 +116,7 @@ column names the run that gave the figures (section 9).
      - each sample trimmed, then powered up at the corner
      -
      - 0.77
-     - 3.64
+     - 2.02
      - %
      - E+S
      - R4
@@ -283,7 +283,7 @@ Figure                               tt        slow_cold fast_hot  Src   Run
 ==================================== ========= ========= ========= ===== ====
 ITEST error before trim, nominal     1.10%     7.60%     11.88%    E+S   R4
 Worst output after trim, nominal     0.35%     0.13%     0.06%     E+S   CI
-Worst output after trim, 30 samples  1.25%     2.02%     3.64%     E+S   R4
+Worst output after trim, 30 samples  1.25%     2.02%     2.02%     E+S   R4
 Model dies before trim, p99          7.20%     12.63%    19.77%    M     TR
 Model dies after trim, p99           1.69%     1.86%     1.56%     M     TR
 Model dies after trim, largest       2.41%     2.74%     2.24%     M     TR
@@ -348,7 +348,7 @@ Run   Description
 CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
       on a clean clone of commit 1c0c93a
 R2    record compliance_sweep, commit f71fee2
-R4    record function_seeds, commit f71fee2
+R4    record function_seeds, commit c919224
 R6    record outputs_seeds, commit d325ba7
 DS    ``make datasheet``, commit a2c71d0, nominal, no mismatch
 TR    ``make trim-report``, commit c4cc7a5
