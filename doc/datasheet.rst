@@ -332,8 +332,7 @@ Power-up overshoot          up to 5.5 times the final current, against 1.5
 Op-amp offset               1.96 mV sigma at tt, against 0.6 mV
 Output noise (stretch)      0.14% rms, against 0.1%
 Untrimmed spread (stretch)  2.69% sigma, against 2%
-Start-up under mismatch     2 of 720 samples miss 1% at 20 us
-Seed 30 operating points    transient operating points in two records
+Trim deck at ff_wcs_hot_low two of 30 samples give no trim figure (record)
 =========================== ===================================================
 
 9. Runs

@@ -371,5 +371,11 @@ is 1.2 to 1.3% low; with the earlier replica resistor seed 18's sweep and
 transient agree. In each of the three the operating point at the start of a
 sweep fell back to a transient one (as it did in 11 other runs of the 360 of
 the 10 us ramp, which did not miss), and for seed 18 the nodes of the two
-solutions differ by about 1 mV on VG and VQ2 alone. Why the sweep ends there is not settled, and
-the bench still takes its reference from the sweep.
+solutions differ by about 1 mV on VG and VQ2 alone. Why the sweep ends there
+is not settled. Tighter tolerances (abstol 1e-14, vntol 1e-8) mended seed 2
+but not seed 4, and were not kept. Both start-up benches now start each
+reference sweep where the hints of the lane deck hold for the run's supply
+(-20 C at 1.08 V, 100 C at 1.32 V), so a run at its hints' own temperature
+reads the reference at the sweep's first point; the three samples then read
+18.78, 20.99 and 21.63 uA, as the direct operating points did. The recorded
+run startup_seeds at cf2a6d5 had no miss in 720 samples.

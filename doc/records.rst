@@ -28,8 +28,9 @@ names its own commit. Earlier records of the schematic core before it was
 drawn (commit f50fbf3) are replaced by these. Between f71fee2 and c919224 the
 leaf schematics were redrawn (section 7, the same netlists device for device)
 and the command benches changed (design failure 24). At c919224 the start-up's
-replica resistor was lengthened (design failure 25); sections 1, 3 and 4 were
-run again on it, and sections 2, 5, 6 and 8 were not. That change moves only
+replica resistor was lengthened (design failure 25), and at cf2a6d5 the
+start-up benches changed their reference sweep (design failure 26); sections
+1, 3 and 4 were run again on these, and sections 2, 5, 6 and 8 were not. That change moves only
 the start-up's release, so their figures at the regulated point are expected
 to hold, but they were not rerun.
 
@@ -164,10 +165,10 @@ The full run is listed below.
 
 ======== ==============================================
 Command  ``make startup_seeds JOBS=8``
-Commit   c919224
-Date     2026-12-26, 02:38 UTC
-Wall     52.2 min on 8 cores
-Result   720 samples judged, 3 miss 1%
+Commit   cf2a6d5
+Date     2026-12-26, 04:25 UTC
+Wall     73.0 min on 7 cores, beside other runs
+Result   720 samples judged, 0 miss 1%
 ======== ==============================================
 
 The worst figures over the 30 samples of each event, corner, temperature and
@@ -178,57 +179,48 @@ transient as a ratio to the regulated current.
 Event    Corner    Temp   Supply Worst err Least     Peak   Miss 1%
 ======== ========= ====== ====== ========= ========= ====== =======
 10 us    tt        -20 C  1.08 V 0.005%    19.11 uA  4.64   0
-10 us    tt        -20 C  1.32 V 0.015%    18.96 uA  4.97   0
+10 us    tt        -20 C  1.32 V 0.007%    18.96 uA  4.97   0
 10 us    tt        100 C  1.08 V 0.010%    18.87 uA  1.23   0
-10 us    tt        100 C  1.32 V 0.019%    18.78 uA  1.48   0
+10 us    tt        100 C  1.32 V 0.013%    18.78 uA  1.48   0
 10 us    slow_cold -20 C  1.08 V 0.009%    17.49 uA  5.53   0
-10 us    slow_cold -20 C  1.32 V 0.197%    17.38 uA  5.94   0
+10 us    slow_cold -20 C  1.32 V 0.008%    17.38 uA  5.95   0
 10 us    slow_cold 100 C  1.08 V 0.018%    17.30 uA  1.67   0
-10 us    slow_cold 100 C  1.32 V 1.246%    17.23 uA  2.00   1
-10 us    fast_hot  -20 C  1.08 V 0.002%    21.11 uA  3.76   0
-10 us    fast_hot  -20 C  1.32 V 0.023%    20.94 uA  4.04   0
+10 us    slow_cold 100 C  1.32 V 0.020%    17.23 uA  1.98   0
+10 us    fast_hot  -20 C  1.08 V 0.006%    21.11 uA  3.76   0
+10 us    fast_hot  -20 C  1.32 V 0.001%    20.94 uA  4.04   0
 10 us    fast_hot  100 C  1.08 V 0.005%    20.91 uA  1.00   0
-10 us    fast_hot  100 C  1.32 V 1.313%    20.79 uA  1.02   2
+10 us    fast_hot  100 C  1.32 V 0.005%    20.79 uA  1.01   0
 1 us     tt        -20 C  1.08 V 0.008%    19.11 uA  4.16   0
-1 us     tt        -20 C  1.32 V 0.016%    18.96 uA  4.41   0
+1 us     tt        -20 C  1.32 V 0.006%    18.96 uA  4.41   0
 1 us     tt        100 C  1.08 V 0.012%    18.87 uA  2.16   0
-1 us     tt        100 C  1.32 V 0.018%    18.78 uA  2.52   0
+1 us     tt        100 C  1.32 V 0.014%    18.78 uA  2.52   0
 1 ms     tt        -20 C  1.08 V 0.001%    19.11 uA  2.83   0
-1 ms     tt        -20 C  1.32 V 0.013%    18.96 uA  2.88   0
+1 ms     tt        -20 C  1.32 V 0.009%    18.97 uA  2.88   0
 1 ms     tt        100 C  1.08 V 0.001%    18.87 uA  1.01   0
-1 ms     tt        100 C  1.32 V 0.024%    18.78 uA  1.01   0
+1 ms     tt        100 C  1.32 V 0.008%    18.78 uA  1.01   0
 brownout tt        -20 C  1.08 V 0.002%    19.11 uA  3.28   0
-brownout tt        -20 C  1.32 V 0.014%    18.96 uA  3.37   0
+brownout tt        -20 C  1.32 V 0.008%    18.96 uA  3.37   0
 brownout tt        100 C  1.08 V 0.002%    18.87 uA  1.91   0
-brownout tt        100 C  1.32 V 0.022%    18.78 uA  2.10   0
+brownout tt        100 C  1.32 V 0.010%    18.78 uA  2.10   0
 ======== ========= ====== ====== ========= ========= ====== =======
 
 No sample stayed in the zero state: the least settled current is 17.2 uA, above
-the 16 uA of startup_not_stuck. Seed 30, whose tap offset is the largest of the
-30 (-5.0 mV at tt, 2.5 sigma), now settles within 0.03% at fast_hot, -20 C and
-1.32 V, where it read 3.84% with the shorter replica resistor (design failure
-25), and within 0.58% at slow_cold, 100 C and 1.32 V.
+the 16 uA of startup_not_stuck, and every sample settles within 0.02% of its
+own regulated point 20 us after the ramp. The peaks reach 5.95 times the
+regulated current at -20 C, the overshoot that the project row
+startup_overshoot holds.
 
-Three samples miss 1%, all at 100 C and 1.32 V: seed 2 at slow_cold (1.25%),
-and seeds 4 and 18 at fast_hot (1.14% and 1.31%). In each the settled current
-is above the bench's regulated reference. The three were run again alone,
-from the run folders of this record with the control section replaced: a
-direct operating point at 100 C read 18.78, 20.99 and 21.63 uA for lane 0, and
-a transient to 61 us read the same within 0.02%, while the reference of the
-record, from its temperature sweep from 27 C, read 18.55, 20.76 and 21.35 uA.
-For seed 18 the old replica resistor, run the same way, gives 21.63 uA from
-both the sweep and the transient. The misses therefore come from the
-temperature sweep that the bench takes its reference from, which ended 1.2 to
-1.3% low in these three samples, and not from the start-up. The bench is not
-mended yet, and the row stays listed (signoff/pending, startup_mismatch).
-
-The peaks reach 5.9 times the regulated current at -20 C, the overshoot that
-the project row startup_overshoot holds.
-
-An earlier run of this target on commit f71fee2 (2026-12-25, 47.2 min, shorter
-replica resistor) had 2 misses, both seed 30: slow_cold at 100 C and 1.32 V
-(1.16%) and fast_hot at -20 C and 1.32 V (3.84%), the second a slow tail of
-some 40 us after the start-up let go close to the regulated current.
+Two earlier runs of this target are replaced by this one. On commit f71fee2
+(2026-12-25, 47.2 min, shorter replica resistor) 2 samples missed, both seed
+30: slow_cold at 100 C and 1.32 V (1.16%) and fast_hot at -20 C and 1.32 V
+(3.84%), the second a slow tail of some 40 us after the start-up let go close
+to the regulated current (design failure 25). On commit c919224 (2026-12-26,
+52.2 min, longer replica resistor, reference swept from 27 C) seed 30 settled
+within 0.03% at fast_hot, -20 C and 1.32 V, and 3 samples missed at 100 C and
+1.32 V (seeds 2, 4 and 18, 1.14 to 1.31%) against a reference that its
+temperature sweep had left 1.2 to 1.3% low; a direct operating point and a
+61 us transient of each agreed with the settled current within 0.02% (design
+failure 26). The bench now starts each reference sweep where the hints hold.
 
 4. Production trim over mismatch seeds
 --------------------------------------
