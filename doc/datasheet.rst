@@ -108,7 +108,7 @@ column names the run that gave the figures (section 9).
      - -20 to 100 C, 1.08 to 1.32 V, code picked at 27 C and 1.20 V
      - 0.32
      -
-     - 0.44
+     - 0.45
      - %
      - E+S
      - CI
@@ -138,7 +138,7 @@ column names the run that gave the figures (section 9).
      - CI
    * - Code at 20 uA
      - mean -3 sigma to mean +3 sigma
-     - 9.3
+     - 8.7
      -
      - 54.4
      -
@@ -178,7 +178,7 @@ column names the run that gave the figures (section 9).
      - CI
    * - Loop phase margin
      - loop broken between AMP_OUT and VG
-     - 82.7
+     - 82.5
      - 83.2
      - 83.2
      - deg
@@ -196,7 +196,7 @@ column names the run that gave the figures (section 9).
      - 20 us after a 10 us ramp, -20 and 100 C, 1.08 and 1.32 V
      -
      -
-     - 0.016
+     - 0.017
      - %
      - E+S
      - CI
@@ -206,6 +206,22 @@ column names the run that gave the figures (section 9).
      -
      - 5.5
      -
+     - E+S
+     - CI
+   * - Start-up release over regulated current
+     - loop broken at VG, -20 and 100 C, 1.08 and 1.32 V
+     - 0.43
+     -
+     - 0.67
+     -
+     - E+S
+     - CI
+   * - Op-amp input difference at the release
+     - as above
+     - 0.3
+     -
+     - 33
+     - mV
      - E+S
      - CI
    * - Quiescent current
@@ -281,7 +297,7 @@ below.
 ==================================== ========= ========= ========= ===== ====
 Figure                               tt        slow_cold fast_hot  Src   Run
 ==================================== ========= ========= ========= ===== ====
-ITEST error before trim, nominal     1.10%     7.60%     11.88%    E+S   R4
+ITEST error before trim, nominal     1.10%     7.60%     11.88%    E+S   CI
 Worst output after trim, nominal     0.35%     0.13%     0.06%     E+S   CI
 Worst output after trim, 30 samples  1.25%     2.02%     2.02%     E+S   R4
 Model dies before trim, p99          7.20%     12.63%    19.77%    M     TR
@@ -345,7 +361,7 @@ described in doc/records.rst.
 Run   Description
 ===== =========================================================================
 CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
-      on a clean clone of commit 1c0c93a
+      on a clean clone of commit 00843ae
 R2    record compliance_sweep, commit f71fee2
 R4    record function_seeds, commit c919224
 R6    record outputs_seeds, commit d325ba7

@@ -24,7 +24,7 @@ test current. One production trim at 27 C and 1.20 V holds every output within
 ## Results
 
 The figures below come from the two sign-off runs that .ci/run made on a clean
-clone of commit 1c0c93a with an empty HOME, over the corners tt (1.20 V,
+clone of commit 00843ae with an empty HOME, over the corners tt (1.20 V,
 27 C), slow_cold (ss, wcs passives, 1.08 V, -20 C) and fast_hot (ff, bcs
 passives, 1.32 V, 100 C). Where a row has mismatch samples, 30 fixed seeds were
 run. The source column says what was simulated: E+S is the extracted drawn
@@ -37,26 +37,27 @@ The sign-off runs and their wall times on 8 cores are listed below.
 
 | Configuration | Kind | Last line | Wall time |
 |---|---|---|---|
-| signoff/bandgap.toml | analog: DRC, LVS, extraction, core loop, layout fault | SIGNOFF PASS | 17 s |
-| signoff/bidtrim.toml | models: every row of the macro, two circuit faults | SIGNOFF OPEN | 862 s |
+| signoff/bandgap.toml | analog: DRC, LVS, extraction, core loop, layout fault | SIGNOFF PASS | 19 s |
+| signoff/bidtrim.toml | models: every row of the macro, two circuit faults | SIGNOFF OPEN | 1435 s |
 
-All of .ci/run took 15 min 11 s. The rows of signoff/bidtrim.toml and the one
+All of .ci/run took 24 min 55 s, while a recorded run (startup_seeds) shared the
+8 cores for its first 20 minutes; alone it took 15 min 11 s on commit 1c0c93a. The rows of signoff/bidtrim.toml and the one
 row of signoff/bandgap.toml are given below.
 
 | Row | Limit | Result over the run | Source | Status |
 |---|---|---|---|---|
 | function_typical | at most 5% | 0.35% at tt | E+S | met |
 | function_corners | at most 5% | 0.06 to 0.35% | E+S | met |
-| output_accuracy | at most 5% | 0.32 to 0.44% | E+S | met |
+| output_accuracy | at most 5% | 0.32 to 0.45% | E+S | met |
 | trim_step | 0.5 to 1.5% | 0.68 to 0.91% | E+S | met |
 | trim_monotonic | 0 steps | 0 in every sample | E+S | met |
 | trim_dnl | at most 0.5 LSB | 0.02 to 0.19 LSB | E+S | met |
-| trim_range | code 2 to 61 | 9.3 to 54.4 (mean -3 sigma to mean +3 sigma) | E+S | met |
+| trim_range | code 2 to 61 | 8.7 to 54.4 (mean -3 sigma to mean +3 sigma) | E+S | met |
 | output_matching | at most 1% | 0.32% at tt | E+S | met |
 | line_regulation | at most 2% | 0.13 to 0.30% | E+S | met |
-| loop_phase_margin | at least 50 deg | 82.7 to 83.2 deg | E+S | met |
-| core_phase_margin | at least 50 deg | 82.7 to 83.2 deg | E | met |
-| startup_settling | at most 1% | 0.001 to 0.016% | E+S | met |
+| loop_phase_margin | at least 50 deg | 82.5 to 83.2 deg | E+S | met |
+| core_phase_margin | at least 50 deg | 82.5 to 83.2 deg | E | met |
+| startup_settling | at most 1% | 0.001 to 0.017% | E+S | met |
 | startup_not_stuck | at least 16 uA | 18.4 to 22.4 uA | E+S | met |
 | quiescent_current | at most 120 uA | 47.8 uA at tt | E+S | met |
 | model_agreement | at most 0.5% | 0.12 to 0.25% | M | met |
@@ -64,6 +65,7 @@ row of signoff/bandgap.toml are given below.
 | untrimmed_spread (stretch) | at most 0.02 | 0.0269 at tt | E+S | missed |
 | startup_regulated (project row) | at most 2 mV | 0.007 to 0.19 mV | E+S | met |
 | startup_overshoot (project row) | at most 1.5 | 1.0 to 5.5 | E+S | missed |
+| startup_release (project row) | at most 0.8 | 0.43 to 0.67 | E+S | met |
 | amp_offset (project row) | at most 0.6 mV | 1.96 mV sigma at tt | E+S | missed |
 | model_tempco (project row) | at most 50 ppm/C | 18.3 to 27.0 ppm/C | M | met |
 
@@ -71,8 +73,13 @@ DRC, LVS and extraction of the drawn core passed in the same run, and the
 three planted faults were caught: q2_emitter_open failed LVS, startup_stuck
 failed startup_regulated, and r3_short failed model_tempco. The two missed
 project rows are listed in signoff/pending with their best figures, after
-three recorded attempts each (doc/failures.rst). The datasheet is
-doc/datasheet.rst.
+three recorded attempts each (doc/failures.rst). signoff noted that one of
+the twelve release runs (fast_hot, -20 C, 1.32 V) reached an operating point
+of its VG sweep only through ngspice's transient fallback; its release, 0.67,
+agrees with a design-time run of the deck at that point. The restoring difference that
+the release bench prints is 0.3 to 33 mV, below 3 sigma of the op-amp offset
+at -20 C at slow_cold and at tt at 1.08 V (design failure 25). The datasheet
+is doc/datasheet.rst.
 
 ## Blocks
 
