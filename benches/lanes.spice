@@ -28,7 +28,9 @@ xlane7 bias7 lane_vdd 0 cml_tail
 * source stepping and take ten times as long. The diode and bias levels move
 * with the corner's supply, which stands for its temperature here: the corners
 * pair 1.08 V with -20 C and 1.32 V with 100 C. Inner nets of the drawn core
-* carry their extracted names.
+* carry their extracted names. hint_temp is the temperature that the hints
+* stand for at the deck's supply, where a sweep in temperature should start.
+.csparam hint_temp = {vdd > 1.25 ? 100 : (vdd < 1.15 ? -20 : 27)}
 .nodeset v(xdut.vg)={vdd-0.455+0.6*(vdd-1.2)} v(xdut.iref)={0.415-0.16*(vdd-1.2)}
 + v(xdut.xbg.va)={0.658-0.7*(vdd-1.2)} v(xdut.xbg.vb)={0.658-0.7*(vdd-1.2)}
 + v(xdut.xbg.va_tap)={0.535-0.57*(vdd-1.2)} v(xdut.xbg.vb_tap)={0.535-0.57*(vdd-1.2)}

@@ -29,12 +29,13 @@ vforce forced 0 0.6
 * the op-amp output drives nothing but its own load
 ramp amp 0 1g
 vvg vg 0 {vdd-0.1}
+.csparam top = {vdd-0.1}
+.csparam bottom = {vdd-0.8}
 
+* Swept the other way, from the regulated side towards off, the release read
+* up to 0.04 lower at 1.32 V: S has some hysteresis. The start-up releases as
+* the loop current rises, so the sweep runs that way.
 .control
-op
-let supply = v(vdd)
-let top = supply - 0.1
-let bottom = supply - 0.8
 dc vvg $&top $&bottom -1m
 let taps = v(xbg.vb_tap) - v(xbg.va_tap)
 let itest = i(vforce)*1e6

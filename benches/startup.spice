@@ -15,8 +15,6 @@ vdd vdd 0 dc {vdd} pulse(0 {vdd} 1u 10u 10u 1 2)
 .include lanes.spice
 .include code32.spice
 
-.csparam hint_temp = {vdd > 1.25 ? 100 : (vdd < 1.15 ? -20 : 27)}
-
 .control
 * one step past each end, so that no sweep has a single point
 let cold = hint_temp + 20

@@ -92,6 +92,16 @@ def peak_ratio(peaks_ua, regulated_ua):
     return float(np.max(peaks / regulated))
 
 
+REFERENCE_TEMPS = {"cold": -20.0, "hot": 100.0}
+
+
+def check_reference_temp(temperature, end):
+    """Fails unless the regulated point kept for the cold or hot end of the
+    range was read at -20 or 100 C."""
+    if temperature != REFERENCE_TEMPS[end]:
+        raise FigureError(f"regulated point read at {temperature:g} C, not at {REFERENCE_TEMPS[end]:g} C")
+
+
 def release_ratio(release_ua, regulated_ua):
     """Loop current at which the start-up lets go, as a share of the regulated
     current; a release at or above the regulated current never lets go."""
@@ -105,16 +115,6 @@ def release_ratio(release_ua, regulated_ua):
 # ------------------------------------------------------------------
 # Trim characteristic, one current for each code
 # ------------------------------------------------------------------
-
-REFERENCE_TEMPS = {"cold": -20.0, "hot": 100.0}
-
-
-def check_reference_temp(temperature, end):
-    """Fails unless the regulated point kept for the cold or hot end of the
-    range was read at -20 or 100 C."""
-    if temperature != REFERENCE_TEMPS[end]:
-        raise FigureError(f"regulated point read at {temperature:g} C, not at {REFERENCE_TEMPS[end]:g} C")
-
 
 def range_end(temperature_text):
     """'cold' or 'hot' for a run at -20 or 100 C, from signoff's SIGNOFF_TEMP."""

@@ -18,8 +18,6 @@
 
 .save i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7)
 
-.csparam hint_temp = {vdd > 1.25 ? 100 : (vdd < 1.15 ? -20 : 27)}
-
 .control
 * one step past each end, so that no sweep has a single point
 let cold = hint_temp + 20
