@@ -361,7 +361,7 @@ described in doc/records.rst.
 Run   Description
 ===== =========================================================================
 CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
-      on a clean clone of commit 00843ae
+      on a clean clone of commit 0b2820a
 R2    record compliance_sweep, commit f71fee2
 R4    record function_seeds, commit c919224
 R6    record outputs_seeds, commit d325ba7

@@ -30,7 +30,10 @@ leaf schematics were redrawn (section 7, the same netlists device for device)
 and the command benches changed (design failure 24). At c919224 the start-up's
 replica resistor was lengthened (design failure 25), and at cf2a6d5 the
 start-up benches changed their reference sweep (design failure 26); sections
-1, 3 and 4 were run again on these, and sections 2, 5, 6 and 8 were not. That change moves only
+1, 3 and 4 were run again on these, and sections 2, 5, 6 and 8 were not.
+At 0b2820a the hint temperature moved into the lane deck beside the hints it
+describes; the start-up bench at tt gave the same figures to the digits
+printed, and the records were not run again for it. That change moves only
 the start-up's release, so their figures at the regulated point are expected
 to hold, but they were not rerun.
 
