@@ -69,6 +69,13 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# Scripts that signoff starts as python3 import the packages of
+# requirements.txt, so the recipes that simulate find the venv's python3
+# first. It is private to keep the venv's own recipe on the plain path.
+SIMULATING := function signoff datasheet crossings startup_seeds release_seeds hold_seeds function_seeds trim_seeds \
+              outputs_seeds compliance_sweep trim-report
+$(SIMULATING): private export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 # picture of the drawn core for the documents
 plot: build/layout/bandgap.gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (the kit's KLayout Python) is not set"; exit 1; }
@@ -83,10 +90,10 @@ test: netlist layout extracted $(VENV)/done
 	$(VENV)/bin/python -m pytest -q tests benches/records
 	$(MAKE) rules
 
-function: netlist
+function: netlist layout extracted $(VENV)/done
 	signoff sim signoff/bidtrim.toml function --corner tt
 
-signoff: netlist layout
+signoff: netlist layout extracted $(VENV)/done
 	signoff run signoff/bandgap.toml
 	signoff run signoff/bidtrim.toml
 

@@ -8,7 +8,7 @@
 
 vdd    vdd    0  {vdd}
 
-xbg    VDD 0 VG AMP_OUT bandgap
+xbg    VDD 0 VG AMP_OUT HOLD bandgap
 xtrim  VDD 0 VG TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF trim_array
 xdiode IREF IREF 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -27,19 +27,15 @@ rtrim0 TRIM0  0    1k
 vprobe VG      AMP_OUT  dc 0 ac 0
 iprobe 0       AMP_OUT  dc 0 ac 0
 
-* The start-up only leaves the zero state in a transient, so the operating
-* point is steered onto the running branch instead. The levels follow the
-* corner's supply, which stands for its temperature: the corners pair 1.08 V
-* with -20 C and 1.32 V with 100 C. Inner nets carry their extracted names.
-.nodeset v(VG)={vdd-0.455+0.6*(vdd-1.2)} v(AMP_OUT)={vdd-0.455+0.6*(vdd-1.2)}
-+ v(xbg.VA)={0.658-0.7*(vdd-1.2)} v(xbg.VB)={0.658-0.7*(vdd-1.2)}
-+ v(xbg.VA_TAP)={0.535-0.57*(vdd-1.2)} v(xbg.VB_TAP)={0.535-0.57*(vdd-1.2)}
-+ v(xbg.vq2)={0.603-0.8*(vdd-1.2)}
-+ v(xbg.xstart_x)={0.622-0.85*(vdd-1.2)} v(xbg.xstart_s)=0.02
-+ v(xbg.xamp_d1)={vdd-0.349+0.55*(vdd-1.2)} v(xbg.xamp_d2)={vdd-0.349+0.55*(vdd-1.2)}
-+ v(xbg.xamp_nz)={vdd-0.349+0.55*(vdd-1.2)}
-+ v(xbg.xamp_tail)=0.25 v(xbg.xamp_s1)=0.36 v(xbg.xamp_s2)=0.36
-+ v(xbg.xamp_nb)={0.22-0.45*(vdd-1.2)} v(xbg.xamp_zero)=0.01 v(xbg.xamp_lift)={vdd}
+* Hints on the regulated state, so that the operating point needs no stepping.
+* The levels follow the corner's supply, which stands for its temperature: the
+* corners pair 1.08 V with -20 C and 1.32 V with 100 C. Inner nets carry their
+* extracted names.
+.nodeset v(VG)={0.744+1.582*(vdd-1.2)+0.78*(vdd-1.2)*(vdd-1.2)} v(AMP_OUT)={0.744+1.582*(vdd-1.2)+0.78*(vdd-1.2)*(vdd-1.2)}
++ v(xbg.va)={0.659-0.713*(vdd-1.2)-1.34*(vdd-1.2)*(vdd-1.2)} v(xbg.vb)={0.659-0.713*(vdd-1.2)-1.34*(vdd-1.2)*(vdd-1.2)}
++ v(xbg.va_tap)={0.535-0.579*(vdd-1.2)-1.09*(vdd-1.2)*(vdd-1.2)} v(xbg.vb_tap)={0.535-0.579*(vdd-1.2)-1.09*(vdd-1.2)*(vdd-1.2)}
++ v(xbg.vq2)={0.603-0.810*(vdd-1.2)-1.51*(vdd-1.2)*(vdd-1.2)}
++ v(xbg.xstart_x)={0.658-0.713*(vdd-1.2)-1.34*(vdd-1.2)*(vdd-1.2)} v(xbg.xstart_s)=0.013
 
 .control
 op

@@ -237,10 +237,18 @@ class SpiceTester(Tester):
         if self.hints is None:
             self.hints = tester_hints(self.env)
         self.count += 1
+        # The hints hold at code 32, where the reading first converges; the pins
+        # then step to the code, as the trim deck steps them, because a fresh
+        # operating point at a far code fell back to a transient one at slow_cold.
         lines = ["* ITEST reading at code " + str(self.code)]
         lines += macro_netlist(self.env, temp=PRODUCTION_TEMP, supply=f"vdd vdd 0 {PRODUCTION_VDD}",
-                               trim_high=str(PRODUCTION_VDD), force_test=True, code=self.code, hints=self.hints)
-        lines += [".control", "op", "let itest = i(vforce)*1e6", "echo itest_ua $&itest", ".endc", ".end"]
+                               trim_high=str(PRODUCTION_VDD), force_test=True, code=32, hints=self.hints)
+        # The triode detector's node at its low level: without it the reading
+        # at slow_cold fell back, and as a lane-deck hint it broke other samples.
+        lines.append(".nodeset v(xdut.xbg.xstart_t)=0")
+        levels = [PRODUCTION_VDD if self.code >> bit & 1 else 0 for bit in range(6)]
+        lines += [".control", "op"] + [f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(levels)]
+        lines += ["op", "let itest = i(vforce)*1e6", "echo itest_ua $&itest", ".endc", ".end"]
         log = run(self.folder, f"reading{self.count}_code{self.code}", "\n".join(lines) + "\n", direct=True)
         return value(log, "itest_ua")
 

@@ -38,7 +38,7 @@ def resistor_deck(env):
 
     # Core alone with p1 and p2 off; the sources reach its labelled nets by their
     # flattened names, so R3's current is read in the VQ2 source alone.
-    lines += ["xbg vdd 0 vdd vdd bandgap",
+    lines += ["xbg vdd 0 vdd vdd hold bandgap",
               "vprobe_va xbg.va 0 0",
               "vprobe_vb xbg.vb 0 0",
               "vprobe_vq2 xbg.vq2 0 0",

@@ -11,9 +11,12 @@ hsense noise_out 0 vsense0 1
 op
 let current = i(vsense0)*1e6
 echo "noise_dc 0 $&current"
-noise v(noise_out) vdd dec 20 1k 10meg
+noise v(noise_out) vdd dec 20 1k 10meg 1
 setplot noise2
 let rms = onoise_total*1e6
 echo "noise_rms 0 $&rms"
+
+* integrated noise of every source, for the post script
+print all > noise_summary.txt
 .endc
 .end

@@ -2,6 +2,7 @@
 # post.py   figures of the deck benches from their logs
 # ------------------------------------------------------------------
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -41,6 +42,7 @@ def outputs(log):
         "spread_pct": figures.spread_pct(currents),
         "mean_ua": sum(currents) / len(currents),
         "tap_offset_mv": single(log, "output_offset"),
+        "pair_vds_margin_mv": single(log, "output_pair_margin"),
     }
 
 
@@ -60,13 +62,24 @@ def startup(log):
         "loop_shift_mv": figures.tap_shift_mv(single(log, "startup_inputs_settled"),
                                               single(log, f"startup_inputs_regulated_{end}")),
         "peak_ratio": figures.peak_ratio(lanes(log, "startup_peak"), regulated),
+        "hold_top_v": single(log, "startup_hold_top"),
+        "hold_end_v": single(log, "startup_hold_end"),
     }
 
 
 def release(log):
     regulated = single(log, "release_regulated")
     return {"ratio": figures.release_ratio(single(log, "release_point"), regulated), "regulated_ua": regulated,
-            "restoring_mv": -single(log, "release_taps")}
+            "restoring_mv": -single(log, "release_taps"), "fallback_points": figures.transient_ops(log)}
+
+
+def vg_sweep(log):
+    regulated = single(log, "vg_sweep_regulated")
+    rows = table(Path(os.environ["SIGNOFF_DIR"]) / "vg_sweep.txt", 4)
+    crossings = figures.sweep_crossings(rows[:, 1], rows[:, 3])
+    lowest = min(crossings) / regulated if crossings else 0.0
+    return {"crossings": len(crossings), "regulated_ua": regulated, "lowest_crossing_ratio": lowest,
+            "fallback_points": figures.transient_ops(log)}
 
 
 def quiescent(log):
@@ -78,25 +91,38 @@ def noise(log):
     rms = series(read_points(log, "noise_rms"), 1, "noise_rms")[0]
     if dc <= 0 or rms < 0:
         raise FigureError(f"noise: output {dc} uA, rms {rms} uA")
-    return {"rms_pct": rms / dc * 100}
+    results = {"rms_pct": rms / dc * 100}
+
+    # the summary is in A through the deck's 1 Ohm transimpedance
+    summary = figures.read_noise_summary(Path(os.environ["SIGNOFF_DIR"]) / "noise_summary.txt")
+    shares = figures.noise_shares(summary)
+    if not math.isclose(shares["total"] * 1e6, rms, rel_tol=1e-3):
+        raise FigureError(f"noise summary total {shares['total'] * 1e6:.6g} uA, log {rms:.6g} uA")
+    for name in (*figures.NOISE_BLOCKS, "sources"):
+        results[f"{name}_na"] = shares[name] * 1e9
+    return results
+
+
+def table(path, columns):
+    if not path.exists():
+        raise FigureError(f"{path} missing")
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FigureError(f"{path}: {error}") from None
+    if rows.shape[1] != columns:
+        raise FigureError(f"{path}: expected {columns} columns, got {rows.shape[1]}")
+    return rows
 
 
 def loop(log):
-    table = Path(os.environ["SIGNOFF_DIR"]) / "loop_gain.txt"
-    if not table.exists():
-        raise FigureError(f"{table} missing")
-    try:
-        rows = np.loadtxt(table, ndmin=2)
-    except ValueError as error:
-        raise FigureError(f"{table}: {error}") from None
-    if rows.shape[1] != 3:
-        raise FigureError(f"{table}: expected frequency, real and imaginary columns")
+    rows = table(Path(os.environ["SIGNOFF_DIR"]) / "loop_gain.txt", 3)
     margin, crossover = figures.phase_margin_deg(rows[:, 0], rows[:, 1] + 1j * rows[:, 2])
     return {"phase_margin_deg": margin, "crossover_khz": crossover / 1000}
 
 
 BENCHES = {"trim": trim, "outputs": outputs, "line": line, "startup": startup, "release": release,
-           "quiescent": quiescent, "noise": noise, "loop": loop}
+           "vg_sweep": vg_sweep, "quiescent": quiescent, "noise": noise, "loop": loop}
 
 
 def main():

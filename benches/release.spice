@@ -6,11 +6,13 @@
 * of the core meet (the op-amp would hold them there); the release point is
 * where the start-up's hold node S falls through VDD/2 and MK lets go. ITEST,
 * forced as on the tester, carries the loop current at code 32, so its two
-* readings give the release as a share of the regulated current.
+* readings give the release as a share of the regulated current. The output
+* hold of the distribution mirror is tied off: with VG forced, the triode
+* detector asserts HOLD at the low end of the sweep, where ITEST must still read.
 vdd vdd 0 {vdd}
-xbg   vdd 0 vg amp bandgap
+xbg   vdd 0 vg amp hold bandgap
 xtrim vdd 0 vg TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 iref trim_array
-xdist vdd 0 iref o7 o6 o5 o4 o3 o2 o1 o0 itest dist_mirror
+xdist vdd 0 iref 0 o7 o6 o5 o4 o3 o2 o1 o0 itest dist_mirror
 .include code32.spice
 
 * lane outputs held at a lane's bias level, ITEST forced as on the tester

@@ -10,7 +10,8 @@
 * temperature and ramps the supply over 10 us from 1 us. The op-amp input
 * difference (mV) of the regulated solution is printed beside the one at the
 * end of the transient. Their distance cancels the offset of a mismatch
-* sample, but a start-up that never lets go shifts both alike.
+* sample, but a start-up that never lets go shifts both alike. The output
+* hold (HOLD) is printed at its highest and at the end.
 vdd vdd 0 dc {vdd} pulse(0 {vdd} 1u 10u 10u 1 2)
 .include lanes.spice
 .include code32.spice
@@ -28,6 +29,8 @@ foreach lane 0 1 2 3 4 5 6 7
 end
 let inputs = (v(xdut.xbg.vb_tap)[cold] - v(xdut.xbg.va_tap)[cold])*1000
 echo "startup_inputs_regulated_cold 0 $&inputs"
+* each sweep starts from the hints, not from the other sweep's far end
+reset
 dc temp $&hint_temp 101 1
 let at = "temp-sweep"[hot]
 echo "startup_reference_hot 0 $&at"
@@ -50,5 +53,10 @@ let difference = v(xdut.xbg.vb_tap) - v(xdut.xbg.va_tap)
 meas tran settled_inputs find difference at=31u
 let inputs_mv = settled_inputs*1000
 echo "startup_inputs_settled 0 $&inputs_mv"
+* output hold: its highest level on the way up and its level at the end
+meas tran hold_top max v(xdut.hold)
+meas tran hold_end find v(xdut.hold) at=31u
+echo "startup_hold_top 0 $&hold_top"
+echo "startup_hold_end 0 $&hold_end"
 .endc
 .end

@@ -112,6 +112,27 @@ def release_ratio(release_ua, regulated_ua):
     return release_ua / regulated_ua
 
 
+def sweep_crossings(drive, current_ua):
+    """Loop currents where the op-amp's drive AMP_OUT - VG changes sign over a
+    sweep of VG with the loop broken there, each interpolated between the two
+    points around it. A point of exactly zero drive is skipped, so that a
+    touch without a change of sign counts as none."""
+    drive = _values(drive, "drive")
+    current_ua = _values(current_ua, "loop currents", count=len(drive))
+    if len(drive) < 3:
+        raise FigureError(f"a sweep of {len(drive)} points")
+    crossings = []
+    last = None
+    for index, value in enumerate(drive):
+        if value == 0:
+            continue
+        if last is not None and (value > 0) != (drive[last] > 0):
+            share = drive[last] / (drive[last] - value)
+            crossings.append(current_ua[last] + share * (current_ua[index] - current_ua[last]))
+        last = index
+    return crossings
+
+
 # ------------------------------------------------------------------
 # Trim characteristic, one current for each code
 # ------------------------------------------------------------------
@@ -213,6 +234,96 @@ def phase_margin_deg(frequency_hz, return_ratio):
 
 
 # ------------------------------------------------------------------
+# Noise of each block
+# ------------------------------------------------------------------
+
+NOISE_BLOCKS = {"bandgap": "xdut.xbg", "trim": "xdut.xtrim", "dist": "xdut.xdist"}
+NOISE_TOTAL  = "onoise_total"
+
+
+def read_noise_summary(path):
+    """Text of the noise summary that the bench writes; a missing or empty file fails."""
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise FigureError(f"{path} missing") from None
+    if not text.strip():
+        raise FigureError(f"{path} is empty")
+    return text
+
+
+def _summary_rows(text):
+    rows = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        parts = line.split(" = ")
+        if len(parts) != 2 or not parts[0].strip():
+            raise FigureError(f"unparsed noise summary line: {line.strip()!r}")
+        try:
+            value = float(parts[1])
+        except ValueError:
+            raise FigureError(f"unparsed noise summary value: {line.strip()!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise FigureError(f"noise summary: {parts[0].strip()} is {value}")
+        rows.append((parts[0].strip().lower(), value))
+    return rows
+
+
+def _block_of(name, blocks):
+    # the device letter comes first, then the instance path
+    instance = name.partition(".")[2]
+    for block, prefix in blocks.items():
+        if instance.startswith(prefix + "."):
+            return block
+    return None
+
+
+def noise_shares(text, blocks=NOISE_BLOCKS, tolerance=0.1):
+    """Integrated output noise of each block and of all sources together, from
+    the noise2 plot of a noise analysis with its per-source summary.
+
+    A block's figure is the root of the sum of squares of its source lines. The
+    per-device lines, whose names another line continues after a '_', are
+    skipped because they are wrong by orders of magnitude for the OSDI devices.
+    The sources must come within the tolerance of onoise_total.
+    """
+    rows = _summary_rows(text)
+    totals = [value for name, value in rows if name == NOISE_TOTAL]
+    if len(totals) != 1:
+        raise FigureError(f"noise summary: {len(totals)} {NOISE_TOTAL} lines, expected one")
+    total = totals[0]
+    if total <= 0:
+        raise FigureError(f"noise summary: {NOISE_TOTAL} is not positive")
+
+    # PSP names both of its flicker sources alike, so repeated names are all kept
+    lines = [(name[len(NOISE_TOTAL) + 1:], value) for name, value in rows if name.startswith(NOISE_TOTAL + "_")]
+    devices = {name[:index] for name, _ in lines for index, char in enumerate(name) if char == "_"}
+    sources = [(name, value) for name, value in lines if name not in devices]
+    if not sources:
+        raise FigureError("noise summary: no source lines")
+
+    squares = dict.fromkeys(blocks, 0.0)
+    counts = dict.fromkeys(blocks, 0)
+    for name, value in sources:
+        block = _block_of(name, blocks)
+        if block is not None:
+            squares[block] += value**2
+            counts[block] += 1
+    empty = [blocks[block] for block, count in counts.items() if count == 0]
+    if empty:
+        raise FigureError(f"noise summary: no source lines under {', '.join(empty)}")
+
+    shares = {block: math.sqrt(square) for block, square in squares.items()}
+    shares["sources"] = math.sqrt(sum(value**2 for _, value in sources))
+    shares["total"] = total
+    if abs(shares["sources"] / total - 1) > tolerance:
+        raise FigureError(f"noise summary: the sources add up to {shares['sources']:.4g}, "
+                          f"not within {tolerance:.0%} of {NOISE_TOTAL} {total:.4g}")
+    return shares
+
+
+# ------------------------------------------------------------------
 # Reading bench output
 # ------------------------------------------------------------------
 
@@ -255,9 +366,14 @@ def series(points, count, what):
     return [points[index] for index in range(count)]
 
 
+def transient_ops(text):
+    """Operating points of the log that were left to ngspice's transient fallback."""
+    return len(re.findall(r"(?im)^note: transient op started", text))
+
+
 def no_transient_op(text):
     """Fails when an operating point of the log was left to ngspice's transient
     fallback, which stops before the loop has settled and reports no error."""
-    count = len(re.findall(r"(?im)^note: transient op started", text))
+    count = transient_ops(text)
     if count:
         raise FigureError(f"{count} operating point(s) fell back to a transient one")

@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------
 """Trimmed output current from the terms of the Banba core:
 
-    I_PTAT(T) = (k T / q) ln(N) / R3(T)
+    I_PTAT(T) = ((k T / q) ln(N) - V_OS(T)) / R3(T)
     I_CTAT(T) = V_A(T) / R1(T)
     R(T)      = R(T0) (1 + tc1 (T - T0) + tc2 (T - T0)^2)
     I_B(T)    = I_PTAT(T) + I_CTAT(T)
     IREF      = I_B (96 + sum_k w_k b_k) / 96
     IOUT_i    = K_i IREF
+
+V_OS = V(VA) - V(VB) is the loop's offset at the core nodes, the op-amp's input
+offset over the tap ratio, which the PTAT voltage across R3 loses.
 
 Temperatures are in C and currents in A, except outputs, which are in uA as the
 benches print them."""
@@ -28,6 +31,9 @@ BITS                  = 6
 CODES                 = 64
 LANES                 = 8
 NOMINAL_CODE          = 32
+
+# V(VA) - V(VB) beyond this is no loop offset but a core that does not regulate
+OFFSET_LIMIT_V        = 5e-3
 TEMPCO_RANGE          = (-20.0, 100.0)
 
 
@@ -105,6 +111,18 @@ class LogRatio:
 
 
 @dataclass(frozen=True)
+class LoopOffset:
+    """V_OS(T) = V_OS(T0) + slope (T - T0), fitted from the fit temperatures."""
+
+    value0: float = 0.0
+    slope: float = 0.0
+    t0: float = REFERENCE_TEMP
+
+    def __call__(self, temp_c):
+        return self.value0 + self.slope * (np.asarray(temp_c, dtype=float) - self.t0)
+
+
+@dataclass(frozen=True)
 class DiodeVoltage:
     """V_A(T) = a + b T + c T ln(T), T in kelvin.
 
@@ -129,6 +147,7 @@ class Core:
     r3_units: float
     log_ratio: LogRatio
     diode: DiodeVoltage
+    offset: LoopOffset = LoopOffset()
 
     @property
     def area_ratio(self):
@@ -141,7 +160,7 @@ class Core:
         return self.unit(temp_c) * self.r3_units
 
     def ptat(self, temp_c):
-        return thermal_voltage(temp_c) * self.log_ratio(temp_c) / self.r3(temp_c)
+        return (thermal_voltage(temp_c) * self.log_ratio(temp_c) - self.offset(temp_c)) / self.r3(temp_c)
 
     def ctat(self, temp_c):
         return self.diode(temp_c) / self.r1(temp_c)
@@ -237,6 +256,19 @@ def fit_log_ratio(temps, differences, t0=REFERENCE_TEMP):
     differences = _array(differences, "V(VA) - V(VQ2)", temps.size, positive=True)
     slope, value0 = np.polyfit(temps - t0, differences / thermal_voltage(temps), 1)
     return LogRatio(float(value0), float(slope), t0)
+
+
+def fit_loop_offset(temps, differences, t0=REFERENCE_TEMP, limit=OFFSET_LIMIT_V):
+    """V_OS(T) from V(VA) - V(VB), a straight line in T; a difference beyond the
+    limit means that the loop does not hold the core nodes together."""
+    temps = _temperatures(temps, "offset temperatures", 2)
+    differences = _array(differences, "V(VA) - V(VB)", temps.size)
+    worst = float(np.max(np.abs(differences)))
+    if worst > limit:
+        raise ModelError(f"V(VA) - V(VB) reaches {worst * 1e3:.3g} mV, beyond a loop offset of "
+                         f"{limit * 1e3:g} mV")
+    slope, value0 = np.polyfit(temps - t0, differences, 1)
+    return LoopOffset(float(value0), float(slope), t0)
 
 
 def fit_diode_voltage(temps, volts):
@@ -346,7 +378,8 @@ def fit_model(data):
     r3_units = float(np.mean(_array(data.r3_ohm, "R3", temps.size, positive=True) / unit(temps)))
 
     log_ratio = fit_log_ratio(temps, np.asarray(data.va) - np.asarray(data.vq2))
-    core = Core(unit, r1_units, r3_units, log_ratio, fit_diode_voltage(temps, data.va))
+    offset = fit_loop_offset(temps, np.asarray(data.va) - np.asarray(data.vb))
+    core = Core(unit, r1_units, r3_units, log_ratio, fit_diode_voltage(temps, data.va), offset)
     weights = fit_bit_weights(data.trim_ua)
 
     # K_i against the core's own terms, not the fitted ones

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {dist_mirror.sch   IREF to eight lane outputs and ITEST} -40 -600 0 0 0.4 0.4 {}
-C {iopin.sym} -40 -440 0 1 {name=p1 lab=VDD}
-C {iopin.sym} -40 300 0 1 {name=p2 lab=VSS}
+T {dist_mirror.sch   IREF to eight lane outputs and ITEST} -1120 -600 0 0 0.4 0.4 {}
+C {iopin.sym} -1120 -440 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -1120 300 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -40 -120 0 0 {name=p3 lab=IREF}
 C {opin.sym} 1240 -100 0 0 {name=p4 lab=IOUT7}
 C {opin.sym} 1480 -100 0 0 {name=p5 lab=IOUT6}
@@ -17,8 +17,9 @@ C {opin.sym} 2440 -100 0 0 {name=p9 lab=IOUT2}
 C {opin.sym} 2680 -100 0 0 {name=p10 lab=IOUT1}
 C {opin.sym} 2920 -100 0 0 {name=p11 lab=IOUT0}
 C {opin.sym} 3160 -100 0 0 {name=p12 lab=ITEST}
-N -40 -440 3120 -440 {}
-N -40 300 3100 300 {}
+C {ipin.sym} -1120 -80 0 0 {name=p13 lab=HOLD}
+N -1120 -440 3120 -440 {}
+N -1120 300 3100 300 {}
 T {NMOS input mirror} 40 -540 0 0 0.3 0.3 {}
 N -40 -120 300 -120 {}
 C {sg13g2_pr/rppd.sym} 180 -60 0 0 {name=R_SHIFT
@@ -600,6 +601,122 @@ model=cparasitic
 spiceprefix=X
 C=50f}
 N 3100 0 3100 300 {}
+T {Hold release delay} -1040 -540 0 0 0.3 0.3 {}
+N -1120 -80 -980 -80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -960 -200 0 0 {name=MHD_P
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.3u
+l=100u
+ng=1
+m=1
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N -980 -200 -980 40 {}
+N -940 -230 -940 -440 {}
+N -940 -200 -900 -200 {}
+N -900 -200 -900 -440 {}
+N -940 -170 -940 10 {}
+T {0.3/100: about 0.1 uA,
+so the release waits
+some 1.6 us} -890 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -960 40 0 0 {name=MHD_N
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.5u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N -940 70 -940 300 {}
+N -940 40 -900 40 {}
+N -900 40 -900 300 {}
+T {1/0.5: empties CHD in
+a few ns, so HOLD
+asserts at once} -890 90 0 0 0.2 0.2 {}
+N -940 -80 -540 -80 {}
+C {lab_wire.sym} -820 -80 0 0 {name=l39 lab=HN2}
+C {sg13g2_pr/cap_cmim.sym} -720 -10 0 0 {name=CHD
+model=cap_cmim
+spiceprefix=X
+w=12e-6
+l=12e-6
+m=1}
+N -720 -80 -720 -40 {}
+N -720 20 -720 300 {}
+T {216 fF delay
+capacitor} -700 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 -200 0 0 {name=MHI_P
+model=sg13_lv_pmos
+spiceprefix=X
+w=1u
+l=0.5u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N -540 -200 -540 40 {}
+N -500 -230 -500 -440 {}
+N -500 -200 -460 -200 {}
+N -460 -200 -460 -440 {}
+N -500 -170 -500 10 {}
+T {1/0.5: twice MHI_N, so
+the trip point sits
+near mid-supply} -450 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 40 0 0 {name=MHI_N
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.5u
+l=0.5u
+ng=1
+m=1
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N -500 70 -500 300 {}
+N -500 40 -460 40 {}
+N -460 40 -460 300 {}
+T {0.5/0.5: drives only
+the MN_HOLD gate} -450 90 0 0 0.2 0.2 {}
+N -500 -80 -340 -80 {}
+C {lab_wire.sym} -400 -80 0 0 {name=l40 lab=HOLD_D}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 -80 0 0 {name=MN_HOLD
+model=sg13_lv_nmos
+spiceprefix=X
+w=4u
+l=0.5u
+ng=1
+m=1
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N -300 -50 -300 300 {}
+N -300 -80 -260 -80 {}
+N -260 -80 -260 300 {}
+N -300 -110 -300 -160 {}
+N -300 -160 -220 -160 {}
+C {lab_pin.sym} -220 -160 0 1 {name=l38 lab=NGATE}
+T {4/0.5: holds the input
+mirror off while HOLD_D
+is high} -250 0 0 0 0.2 0.2 {}
+T {HOLD asserts MN_HOLD within a few ns through MHD_N. The release waits
+while MHD_P charges CHD to the MHI trip point, 1.1 to 2.5 us over the
+corners, supply and temperature, so the core loop has settled before
+the outputs turn on.} -1120 360 0 0 0.2 0.2 {}
 T {The lv NMOS output resistance is low even at L = 8 um, so the input mirror is cascoded. The cascode
 gates sit on IREF and the mirror gates one resistor drop lower. The drop is kept near 50 mV because the
 NMOS threshold falls to about 0.1 V at ff and 100 C, where a larger drop puts the reference cascode

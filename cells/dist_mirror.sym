@@ -19,6 +19,9 @@ T {VSS} 55 -86.0 0 1 0.2 0.2 {}
 B 5 -82.5 -102.5 -77.5 -97.5 {name=IREF dir=in}
 L 4 -80 -100.0 -60 -100.0 {}
 T {IREF} -55 -106.0 0 0 0.2 0.2 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=HOLD dir=in}
+L 4 -80 -80.0 -60 -80.0 {}
+T {HOLD} -55 -86.0 0 0 0.2 0.2 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=IOUT7 dir=out}
 L 4 80 -60.0 60 -60.0 {}
 T {IOUT7} 55 -66.0 0 1 0.2 0.2 {}

@@ -7,21 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {error_amp.sym   two-stage Miller op-amp of the bandgap loop} -60 -70.0 0 0 0.2 0.2 {}
-B 4 -60 -40.0 60 40.0 {}
-T {@symname} -40 -55.0 0 0 0.25 0.25 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=VDD dir=inout}
+T {error_amp.sym   two-stage Miller op-amp of the bandgap loop} -60 -90.0 0 0 0.2 0.2 {}
+B 4 -60 -60.0 60 60.0 {}
+T {@symname} -40 -75.0 0 0 0.25 0.25 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=VDD dir=inout}
+L 4 80 -40.0 60 -40.0 {}
+T {VDD} 55 -46.0 0 1 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=VSS dir=inout}
 L 4 80 -20.0 60 -20.0 {}
-T {VDD} 55 -26.0 0 1 0.2 0.2 {}
-B 5 77.5 -2.5 82.5 2.5 {name=VSS dir=inout}
-L 4 80 0.0 60 0.0 {}
-T {VSS} 55 -6.0 0 1 0.2 0.2 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=INP dir=in}
+T {VSS} 55 -26.0 0 1 0.2 0.2 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=INP dir=in}
+L 4 -80 -40.0 -60 -40.0 {}
+T {INP} -55 -46.0 0 0 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=INN dir=in}
 L 4 -80 -20.0 -60 -20.0 {}
-T {INP} -55 -26.0 0 0 0.2 0.2 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=INN dir=in}
-L 4 -80 0.0 -60 0.0 {}
-T {INN} -55 -6.0 0 0 0.2 0.2 {}
+T {INN} -55 -26.0 0 0 0.2 0.2 {}
 B 5 77.5 17.5 82.5 22.5 {name=OUT dir=out}
 L 4 80 20.0 60 20.0 {}
 T {OUT} 55 14.0 0 1 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=PULL_N dir=in}
+L 4 -80 20.0 -60 20.0 {}
+T {PULL_N} -55 14.0 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=HOLD dir=in}
+L 4 -80 40.0 -60 40.0 {}
+T {HOLD} -55 34.0 0 0 0.2 0.2 {}

@@ -238,3 +238,120 @@ record. The figures in the last column come from the runs named there.
        unchanged device for device and in the same order.
      - LVS of the drawn core in signoff/bandgap.toml; the netgen comparison
        of old and new netlists in the records, section 6
+
+4. Second revision of the core
+------------------------------
+
+A review of the drawn core, the model and the datasheet measured the macro
+on the extracted core and asked for a second revision of the error amplifier,
+the start-up and the power-up. A further reading of the revised plan, with
+the kit's model and mismatch files, sharpened the fixes. Rows 17 and 18 of
+section 3 are answered here. The table below holds one row for each finding
+and what this revision did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The pair's rhigh source resistors set a 1.96 mV offset sigma at the
+       taps, a 2.69% untrimmed spread and 0.14% of output noise, most of it
+       from the load fingers.
+     - major
+     - An undegenerated weak-inversion pair of 200 um2 devices over long
+       undegenerated loads of 180 um2 in moderate inversion, whose gm is
+       about 0.4 of the pair's (failure 27), on a 0.2 uA tail.
+     - amp_offset, untrimmed_spread, output_noise with each block's share
+       (noise bench)
+   * - 22
+     - The restoring difference at the release was below 3 sigma of the
+       offset at slow_cold and at tt at 1.08 V, and no die hung only because
+       the current overshot.
+     - major
+     - The start-up's replica leg is rppd like R1 (sixteen units of 0.5 um
+       by 70 um at a quarter of the core's current), so the release tracks
+       the core: 0.71 to 0.73 of the regulated current at -20 C at every
+       corner, with 20 mV or more of restoring difference.
+     - startup_release, startup_release_cold, startup_restoring; the
+       recorded target release_seeds
+   * - 23
+     - The outputs overshoot 5.5 times on the 10 us ramp at -20 C.
+     - major
+     - A triode detector (MT, VA against VG) holds the distribution
+       mirror's input off and joins D1 to OUT while p1 is in triode, the
+       start-up joins them while it pulls, and the mirror lets go about 2 us
+       after the hold falls (failure 29).
+     - startup_overshoot; the 1 us, 1 ms and brown-out runs of the recorded
+       target startup_seeds
+   * - 24
+     - Twenty-one node hints and the transient fallback were needed to find
+       the operating point.
+     - major
+     - Eighteen hints, fitted to the regulated state of the extracted core
+       (failure 31); the loop-broken VG sweep shows one state. The release
+       and VG sweeps still fall back at the start-up's release in some runs
+       (failure 32).
+     - single_state (vg_sweep bench); fallback_points of the release and
+       vg_sweep benches; the open item in signoff/pending
+   * - 25
+     - On a fresh clone only make test built the extracted core.
+     - minor
+     - Every target that simulates the core builds the netlists, the layout,
+       the extracted core and the venv first.
+     - the README's commands on a fresh clone
+   * - 26
+     - With the op-amp mended, the distribution mirror bounds the output
+       noise.
+     - minor
+     - None in this revision. The noise bench prints each block's integrated
+       share against the budget of 12, 12.5 and 6 nA.
+     - output_noise and its printed shares
+   * - 27
+     - An undegenerated weak-inversion pair ties its slew rate to the
+       crossover, about 14 mV/us at 40 kHz and -20 C.
+     - blocker
+     - The crossover is 80 to 150 kHz, and the stage does not need to slew
+       after the start-up lets go: D1 is joined to OUT while the start-up
+       pulls and while p1 is in triode, so VG starts from the output stage's
+       own regulated level. A tail boost was tried and not kept (failure 29).
+     - startup_settling at every corner and both temperature ends
+   * - 28
+     - A release window of 0.4 to 0.8 and an rhigh replica can pass a die
+       with too small a restoring difference.
+     - blocker
+     - The rppd replica of finding 22, a release window of 0.62 to 0.80 at
+       -20 C and a floor of 3.5 mV on the restoring difference.
+     - startup_release_cold, startup_restoring; release_seeds
+   * - 29
+     - A strong-inversion load takes the pair's drain headroom at 1.08 V and
+       -20 C.
+     - major
+     - The loads run in moderate inversion at 0.1 uA; the pair keeps about
+       0.2 V of drain-source voltage beyond 4 UT.
+     - pair_vds_margin_mv of the outputs and loop benches
+   * - 30
+     - A pair of 50 um2 devices alone gives 0.78 mV of offset.
+     - major
+     - 200 um2 a device, 0.39 mV for the pair.
+     - amp_offset
+   * - 31
+     - An output hold released by the start-up, a VG clamp or a bare supply
+       detector each leave a stuck or false state.
+     - major
+     - The hold is taken from the core itself (VA against VG through MT,
+       with hysteresis on its sink). It lets go near 0.85 V at slow_cold and
+       never asserts at 1.08 V in regulation. On a slow fall of the supply
+       through about 0.8 V it toggles (failure 30).
+     - startup_overshoot; the recorded target hold_seeds; the start-up
+       bench prints HOLD
+   * - 32
+     - The noise budget mixed a density with a share.
+     - minor
+     - The budget is in integrated current, and the noise bench prints each
+       block's share in nA.
+     - output_noise and its printed shares

@@ -379,3 +379,132 @@ reference sweep where the hints of the lane deck hold for the run's supply
 reads the reference at the sweep's first point; the three samples then read
 18.78, 20.99 and 21.63 uA, as the direct operating points did. The recorded
 run startup_seeds at cf2a6d5 had no miss in 720 samples.
+
+27. Systematic offset of an undegenerated pair over degenerated loads
+---------------------------------------------------------------------
+
+The second revision of the op-amp first took the plan's way: an
+undegenerated weak-inversion pair of 200 um2 devices over PMOS loads with
+about 90 mV of rhigh degeneration. The offset sigma met its target, but the
+op-amp's input difference in regulation moved from 0.35 to 3.4 mV between
+-20 and 100 C at one corner (design-time operating points of the schematic
+at 27 points, decks not kept). The loads' drop and the second stage's Vsg
+follow different temperature slopes, and the pair's own gain of about 45
+cannot hide the mismatch at D1. A drift of that size moves the output by
+several percent over temperature. The loads are now undegenerated and long
+(4.5 um by 40 um, 180 um2, in moderate inversion), so that their gm is about
+0.4 of the pair's and their share of the offset stays near 0.1 mV. The tail
+and the output sink share one bias, and M6 is sized so that D1 meets D2 at
+balance. The input difference then stays within 0.14 to 0.6 mV at every
+corner, temperature and supply.
+
+28. Tail bias from the core's PTAT current
+------------------------------------------
+
+A tail taken from two npn13G2 on VQ2 makes the crossover nearly independent
+of supply and corner (84 to 141 kHz over seven corners, design-time loop
+runs of the schematic). The output sink cannot share that bias, because a
+sink that follows VQ2 follows VG as well and cancels most of the output
+stage's gm. With the sink on the rhigh bias and the tail on the npn, the
+balance of D1 drifted by up to 1.2 mV. The tail stays on the rhigh bias. The
+crossover then spans 83 to 151 kHz, which the Miller capacitor of three 26.8
+um plates sets inside 80 to 150 kHz within a few percent.
+
+29. Power-up overshoot, attempts and the kept design
+----------------------------------------------------
+
+With the new op-amp and the old start-up the lane current peaked at 4 to 9
+times its regulated value on the 10 us ramp (design-time transients of the
+schematic, three corners, both temperature ends and supplies). The core
+starts while p1 and p2 are in triode, the loop pulls VG far down, and the
+copy p3 then carries several times the core's current until the first stage
+slews back at about 0.06 V/us. The following were simulated:
+
+* an output hold on a triode detector alone (MT, VA against VG), with the
+  loop left free: 4 to 6.7 times, because VG still had to recover after the
+  hold let go
+* the same hold, with D1 joined to OUT while it holds or while the start-up
+  pulls, so that VG sits at the output stage's own regulated level: 1.26 to
+  1.48 times, kept
+* a tail boosted five times while the hold is asserted: the boosted loop
+  fought the start-up, which relaxed in cycles, and switching the boost off
+  gave up to 2.4 times
+* a hold that also watches the second stage's current (a replica of M6): in
+  a Miller stage that slews, M6 carries only what the slew needs, so it
+  never tripped
+* a hold that also watches the pair's balance (a copy of M3 against 0.4 of
+  the tail): at tens of nA the comparator node followed VDD through its own
+  capacitance on the ramp and did not trip
+* a triode detector that compares VA with a replica of p1's saturation
+  voltage instead of VG: no chatter on a slow brown-out, but 1.8 to 3.8 times
+  on the 10 us ramp, because VG lagging the ramp no longer held the outputs
+
+In the extracted core the kept design still reached 1.53 times at fast_hot,
+100 C and 1.32 V: the output stage's level that holds VG during the hold is
+52 mV of Vsg above p1's regulated one there, so the loop moves VG after the
+hold lets go. The hold of the distribution mirror now lets go about 2 us
+after the core's HOLD falls, while it still asserts at once, so that the loop
+settles before the outputs come on.
+
+30. Hold chatter on a slow fall of the supply
+---------------------------------------------
+
+With D1 joined to OUT while HOLD is asserted, a supply falling slowly through
+about 0.8 V at slow_cold makes HOLD toggle: the join raises VG to the output
+stage's level, MT lets go, the loop pulls VG down again into triode, and MT
+asserts (design-time 1.5 ms ramps of the schematic). The hysteresis of MT's
+sink (one unit against four) does not cover the step of VA - VG that the
+join makes. This happens below the operating range of 1.08 V and ends when
+the supply comes back; it stays open.
+
+31. Operating points of the redesigned macro
+--------------------------------------------
+
+Without node hints, 45 of 63 operating points of the lane bench (seven
+corners, three temperatures and supplies, schematic) fell back to a
+transient one, most after source stepping met a singular matrix at the
+inner nodes of the npn13G2. On the extracted core the hints of the previous
+revision failed at slow_cold under mismatch, and a transient operating point
+there ended 0.8% high with 1 mV across the taps, on a state that the loop had
+not settled. Three changes were needed. The levels are now fitted to the
+regulated state of the extracted core at slow_cold, tt and fast_hot, the
+corners whose supply each hint stands for. The output hold's delay chain in
+the distribution mirror gets its two logic levels, because Newton otherwise
+starts it on the held branch. The op-amp's D1, D2, tail and bias nodes are
+hinted again. The lane bench now carries 18 hints, where it carried 21. A hint
+of HOLD itself made the trim deck's operating points fail at tt under
+mismatch and is not used. The production readings at 27 C and 1.20 V also
+hint the triode detector's node T at its low level, without which they fell
+back at slow_cold; as a hint of the lane bench it made the trim deck fall
+back in other samples, so it stays in the readings alone. The production readings now reach each code from code 32 with alter on
+the pin sources, as the trim deck does, because a fresh operating point at
+code 16 started from levels solved at code 32 fell back at slow_cold. The start-up benches now reset before the second reference
+sweep, because a sweep that starts from the far end of the first one fell
+back to a transient operating point at tt, 100 C and 1.32 V.
+
+32. Fallback at the start-up's release in the VG sweeps
+-------------------------------------------------------
+
+The release and vg_sweep benches sweep VG with the loop broken. At the
+point where the start-up lets go, the hold node S falls by about 0.8 V
+within one 1 mV step, and the point after it needs the transient fallback
+in some runs of the extracted core (tt: one of four release runs and one of
+four vg_sweep runs). Finer steps (0.5, 0.2 and 0.1 mV), larger iteration
+limits, a larger gmin and a shunt conductance on every node did not remove
+it. The likely cause is QS, which saturates when S is low, so that S has
+some hysteresis. Both benches print the count of such points as
+fallback_points, and the item stays open in signoff/pending. A cascode on
+QS's collector would keep QS out of saturation; it is not drawn yet.
+
+33. The loop's offset in the model's PTAT term
+-----------------------------------------------
+
+On the revised core the model bench stopped at tt with the model's I_PTAT
+0.98% away from the core's own (V(VB) - V(VQ2))/R3 at 90 C. The model took
+the PTAT voltage as V(VA) - V(VQ2), which assumes that the loop holds VA and
+VB together. The new op-amp leaves up to 0.6 mV at its inputs at 100 C
+(startup_regulated), so VA and VB differ by up to about 0.8 mV, which is 1%
+of the PTAT voltage. The model now subtracts the loop's offset V(VA) - V(VB),
+fitted as a straight line in temperature from the same five fit temperatures,
+and stops when the difference exceeds 5 mV, where the core does not regulate
+and no offset explains it. A core whose PTAT term is doubled is caught there.

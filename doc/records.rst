@@ -13,6 +13,15 @@ figures of sections 1 to 6 come from the extracted drawn core with the trim
 array and the distribution mirror as schematics (E+S), as in CI. Section 7
 compares netlists, and section 8 comes from the error model (M).
 
+Every record below was made on the previous revision of the core, before
+the error amplifier, the start-up and the output hold were redesigned, and
+names its commit. None of them has been run on the revised core yet; the
+new targets release_seeds (start-up release and loop-broken sweep over 30
+seeds at slow_cold and fast_hot, -20 C, both supplies) and hold_seeds (the
+supply at which the output hold lets go on a slow ramp, 30 seeds at
+slow_cold) have not been run either. They stand as open items in
+signoff/pending.
+
 Mismatch samples use ngspice seeds 1 to 30 (sample N runs with
 ``.option seed=N``, the draw that signoff makes when no ``--seed`` is given).
 ``SEEDS=3`` gives a trial of any target, and a trial never overwrites the

@@ -211,7 +211,7 @@ r1_link 69 68 1
 # drain line carries one net and both devices share one centroid in x and y.
 set pmos_x0    3.5
 set pmos_dx    12.0
-set pmos_y0    262.0
+set pmos_y0    266.0
 set pmos_dy    2.0
 set pmos_rows  12
 set pmos_unit  [device sg13_lv_pmos w 1 l 10 nf 1 guard 0]
@@ -228,10 +228,10 @@ set tie_bottom   [expr {$pmos_y0 - 2.2}]
 set tie_top      [expr {$pmos_top + 2.2}]
 
 # bus rows under the array
-set bus_vdd      255.0
-set bus_vg       254.0
-set bus_va       253.0
-set bus_vb       252.0
+set bus_vdd      259.0
+set bus_vg       258.0
+set bus_va       257.0
+set bus_vb       256.0
 
 for {set k 0} {$k < 18} {incr k} {
     set x [expr {$pmos_x0 + $k * $pmos_dx}]
@@ -342,7 +342,7 @@ hwire metal2 [expr {[res_x 2] - 0.25}] [expr {[res_x 68] + 0.25}] $bus_vss 0.4
 set ring_left    -5.1
 set ring_right   216.1
 set ring_bottom  -3.0
-set ring_top     288.1
+set ring_top     292.1
 
 proc ptap_strip {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
@@ -369,18 +369,24 @@ for {set i 0} {$i <= 8} {incr i} {
 # Error amplifier and start-up
 # ------------------------------------------------------------------
 
-# Metal5 tracks in a band between the NMOS row below and the resistor and
-# input-stage row above, one track for each net in each half of the band.
-set nets {VSS VDD INP INN TAIL S1 S2 D1 D2 NB ZERO LIFT NZ OUT VG X S W}
-set tracks_low [dict create]
-set tracks_high [dict create]
-set band_middle 141.0
-foreach net $nets index [lsearch -all $nets *] {
-    dict set tracks_low $net [expr {127.0 + 0.8 * $index}]
-    dict set tracks_high $net [expr {141.8 + 0.8 * $index}]
+# Four device rows share two bands of Metal5 tracks. Each band has a set of
+# tracks for the row below it, which rises on Metal4, and a set for the row
+# above it, which drops on Metal3:
+#   row 1, set low    MT, MC, M7, MB, M5
+#   row 2, set mid    input pair, start-up NMOS, MSN, RR
+#   row 3, set high   loads, M6, MSP, start-up PMOS
+#   row 4, set top    RB, RZ, CC, CS, QD, QS, MW
+# A net found in several sets is linked on Metal4 in the channel over RR.
+set track_pitch 0.8
+
+# name, first track, rows served (from y, to y), nets
+set track_sets {
+    low  133.4    0.0 133.0 {VSS VA VDD VG X T NB TAIL OUT INN INP}
+    mid  142.2  155.0 168.5 {INP VSS INN TAIL D2 D1 OUT VG HOLD X S PULL_N R T T2 HOLD_N VDD}
+    high 196.2  168.5 196.0 {VDD D1 D2 OUT PULL_N S R VG HOLD_N T HOLD}
+    top  205.0  212.5 300.0 {VSS VDD NB D1 NZ OUT S X W}
 }
-set reach_low [dict create]
-set reach_high [dict create]
+set reach [dict create]
 
 proc pad {layer x y {along v}} {
     lassign [expr {$along eq "h" ? {0.25 0.15} : {0.15 0.25}}] dx dy
@@ -398,19 +404,26 @@ proc rise {x y from to {along v}} {
     }
 }
 
-# Terminal to its net's track. Devices below the band rise on Metal4 to the
-# lower tracks; devices above drop on Metal3 to the upper tracks. A net with
-# terminals on both sides has one track in each half, joined by a link.
-proc join {net x y {from 2} {along v}} {
-    if {$y < $::band_middle} {
-        set track [dict get $::tracks_low $net]
-        set layer 4
-        dict lappend ::reach_low $net $x
-    } else {
-        set track [dict get $::tracks_high $net]
-        set layer 3
-        dict lappend ::reach_high $net $x
+proc track_y {set net} {
+    foreach {name base low high nets} $::track_sets {
+        if {$name ne $set} continue
+        set index [lsearch -exact $nets $net]
+        if {$index < 0} { error "net $net has no track in set $set" }
+        return [expr {$base + $::track_pitch * $index}]
     }
+    error "no track set $set"
+}
+
+# Terminal to its net's track in the set that serves its row
+proc join {net x y {from 2} {along v}} {
+    set found ""
+    foreach {name base low high nets} $::track_sets {
+        if {$y >= $low && $y < $high} { set found $name }
+    }
+    if {$found eq ""} { error "no track set serves y = $y" }
+    set track [track_y $found $net]
+    set layer [expr {$y < $track ? 4 : 3}]
+    dict lappend ::reach [list $found $net] $x
     rise $x $y $from $layer $along
     vwire metal$layer $x $y $track 0.3
     pad metal$layer $x $track v
@@ -428,18 +441,27 @@ proc mos {kind x y w l nf drain gate source bulk {tap 0}} {
     if {$nf > 1} {
         hwire metal1 [expr {$first + $pitch / 2.0}] [expr {$first + ($nf - 0.5) * $pitch}] $gate_y 0.21
     }
+    if {$l < 1} {
+        # Gate contacts of short devices are below Metal2's minimum area, so
+        # both are extended away from the channel.
+        set outer [expr {$gate_y - $y + 0.38}]
+        foreach side {1 -1} {
+            rect metal2 [expr {$x - 0.14}] [expr {$y + $side * ($gate_y - $y - 0.145)}] [expr {$x + 0.14}] [expr {$y + $side * $outer}]
+        }
+    }
     if {$nf == 1 && $tap != 0} {
         join $gate [expr {$x + $tap}] $gate_y
     } else {
         join $gate [expr {$first + ($tap + 0.5) * $pitch}] $gate_y
     }
 
-    # Strips of narrow devices are too small for a via: each end strip gets
-    # metal carried outward, away from the gate, and the via sits there.
+    # Strips of narrow devices are too small for a via, and those of short
+    # ones too close to the gate: each end strip gets metal carried outward,
+    # away from the gate, and the via sits there.
     for {set i 0} {$i <= $nf} {incr i} {
         set net [expr {$i % 2 == 0 ? $drain : $source}]
         set strip [expr {$first + $i * $pitch}]
-        if {$w < 1} {
+        if {$w < 1 || $pitch < 1} {
             set out [expr {$i == 0 ? -1 : 1}]
             rect metal1 [expr {$strip + $out * 0.25}] [expr {$y - 0.2}] [expr {$strip + $out * 0.05}] [expr {$y + 0.2}]
             rect metal2 [expr {$strip + $out * 0.45}] [expr {$y - 0.15}] $strip [expr {$y + 0.15}]
@@ -457,7 +479,7 @@ proc mos {kind x y w l nf drain gate source bulk {tap 0}} {
 }
 
 # resistor units in series, side by side at a pitch, both ends at the bottom
-proc resistor_chain {kind w l x0 pitch y units first last prefix {link metal1}} {
+proc resistor_chain {kind w l x0 pitch y units first last prefix} {
     set cell [device $kind w $w l $l bar 0 guard 0]
     set head [expr {$l / 2.0 + 0.28}]
     for {set k 0} {$k < $units} {incr k} {
@@ -466,17 +488,8 @@ proc resistor_chain {kind w l x0 pitch y units first last prefix {link metal1}} 
     for {set k 0} {$k < $units - 1} {incr k} {
         set side [expr {$k % 2 == 0 ? 1 : -1}]
         set ends [list [expr {$x0 + $k * $pitch}] [expr {$x0 + ($k + 1) * $pitch}]]
-        if {$link eq "metal3"} {
-            # across the other chain's pads, on Metal3
-            foreach x $ends {
-                pad metal2 $x [expr {$y + $side * $head}] h
-                cut 2 $x [expr {$y + $side * $head}]
-            }
-            hwire metal3 [expr {[lindex $ends 0] - 0.25}] [expr {[lindex $ends 1] + 0.25}] [expr {$y + $side * $head}] 0.3
-        } else {
-            hwire metal1 {*}$ends [expr {$y + $side * $head}] 0.29
-            hwire metal2 {*}$ends [expr {$y + $side * $head}] 0.29
-        }
+        hwire metal1 {*}$ends [expr {$y + $side * $head}] 0.29
+        hwire metal2 {*}$ends [expr {$y + $side * $head}] 0.29
     }
     foreach {net x} [list $first $x0 $last [expr {$x0 + ($units - 1) * $pitch}]] {
         pad metal2 $x [expr {$y - $head}] h
@@ -527,104 +540,159 @@ proc mim {x y size top bottom} {
     join $top [expr {$x + 2.0}] $landing 3 h
 }
 
-# links between the halves, each at an x clear of every drop and rise
-set links {D1 150.6  LIFT 174.4  NB 50.4  OUT 126.0  S 11.8  TAIL 99.8
-           VDD 25.0  VSS 44.0  X 5.1  ZERO 178.0}
-
-# start-up: copy, replica leg, hold and pull-down
-mos sg13_lv_pmos  13.5  110.5  1 10 3  X  VG VDD VDD
-mos sg13_lv_pmos  13.5  114.5  1 10 3  X  VG VDD VDD
-mos sg13_lv_pmos  15.5  119.5  1 10 1  S  VG VDD VDD
-npn_device 35.0 118.5 X X
-npn_device 41.7 118.5 S X
-mos sg13_lv_nmos  48.5  118.5  1  1 1  VG S  VSS VSS
-resistor_chain rhigh 0.5 70 4.0 2.0 196.0 14 X VSS RR
-mim 68.5 178.0 10 VDD S
-mos sg13_lv_pmos 103.4  242.0  0.3 200 1  W  VSS VDD VDD  -90.0
-mos sg13_lv_pmos 107.6  237.0  0.3 200 1  S  VSS W   W    -87.0
-
-# amplifier bias and tail
-resistor_chain rhigh 0.5 41.25 33.0 2.0 181.0 8 VDD NB RB
-mos sg13_lv_nmos  66.0  111.5  2 4 5   NB   NB  VSS VSS
-mos sg13_lv_nmos  92.0  111.5  2 4 5   TAIL NB  VSS VSS
-
-# input pair, A B B A, with interleaved source resistors
-foreach {x drain gate source} {79.0 D1 INP S1 84.5 D2 INN S2 90.0 D2 INN S2 95.5 D1 INP S1} {
-    mos sg13_lv_nmos $x 167.0 10 2.5 1 $drain $gate $source VSS
-}
-resistor_chain rhigh 0.5 36.5 101.0 6.0 181.0 2 S1 TAIL RS1 metal3
-resistor_chain rhigh 0.5 36.5 103.0 2.0 181.0 2 S2 TAIL RS2
-
-# load mirror, A B B A A B B A
-foreach {k drain} {0 D2 1 D1 2 D1 3 D2 4 D1 5 D2 6 D2 7 D1} {
-    mos sg13_lv_pmos [expr {116.5 + 13.0 * $k}] 168.0 12 10 1 $drain D2 VDD VDD
-}
-
-# zero-state lift
-mos sg13_lv_nmos  55.0  197.0  0.5 4 1  ZERO INP VSS VSS
-mos sg13_lv_nmos  55.0  200.5  0.5 4 1  ZERO INN VSS VSS  1.0
-mos sg13_lv_nmos 114.5  185.0  1 1 1    LIFT ZERO VSS VSS
-mos sg13_lv_pmos 119.6  185.0  1 2 1    D1 LIFT VDD VDD
-mos sg13_lv_pmos 189.8  111.0  0.3 40 1  ZERO VSS VDD VDD
-mos sg13_lv_pmos 191.45 116.0  0.3 40 1  LIFT VSS VDD VDD
-
-# output stage and compensation
-mos sg13_lv_pmos 159.5  116.5  9 1 10  OUT D1 VDD VDD
-foreach y {110.0 114.5 119.0} {
-    mos sg13_lv_nmos 128.0 $y  2 4 10  OUT NB VSS VSS
-}
-resistor_chain rppd 1 31.67 49.0 2.5 178.0 6 D1 NZ RZ
-foreach x {99.6 130.2 163.4 198.4} {
-    mim $x 216.0 28.75 NZ OUT
-}
-
-# tracks in both halves, and a link for each net found in both
-foreach {half tracks} [list reach_low $tracks_low reach_high $tracks_high] {
-    foreach net [dict keys [set $half]] {
-        set xs [lsort -real [dict get [set $half] $net]]
-        hwire metal5 [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] [dict get $tracks $net] 0.3
+# Tracks of every set, each from its net's leftmost to rightmost terminal,
+# and the Metal4 links, one for each net found in more than one set
+proc tracks {links} {
+    foreach key [dict keys $::reach] {
+        lassign $key set net
+        dict lappend sets $net $set
+    }
+    dict for {net found} $sets {
+        if {[llength $found] > 1 && ![dict exists $links $net]} {
+            error "net $net needs a link between sets $found"
+        }
+    }
+    dict for {net x} $links {
+        set ys {}
+        foreach set [dict get $sets $net] {
+            set y [track_y $set $net]
+            lappend ys $y
+            dict lappend ::reach [list $set $net] $x
+            cut 4 $x $y
+            pad metal5 $x $y h
+        }
+        set ys [lsort -real $ys]
+        vwire metal4 $x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.3
+    }
+    dict for {key xs} $::reach {
+        set xs [lsort -real $xs]
+        hwire metal5 [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] [track_y {*}$key] 0.3
     }
 }
-foreach {net x} $links {
-    set low [dict get $tracks_low $net]
-    set high [dict get $tracks_high $net]
-    vwire metal4 $x [expr {$low - 0.25}] [expr {$high + 0.25}] 0.3
-    foreach y [list $low $high] {
-        cut 4 $x $y
-        pad metal5 $x $y h
-    }
-    hwire metal5 $x [lindex [lsort -real [dict get $reach_low $net]] 0] $low 0.3
-    hwire metal5 $x [lindex [lsort -real [dict get $reach_high $net]] 0] $high 0.3
-}
 
-# amplifier inputs from the resistor taps, up to the upper tracks
+# ------------------------------------------------------------------
+# Row 1: MT, start-up mirror, bias and output NMOS
+# ------------------------------------------------------------------
+
+# stacks of equal rows, so that the rows' terminals share their lines; MT
+# has its own well and ring on VA
+for {set k 0} {$k < 8} {incr k} {
+    mos sg13_lv_pmos  18.4 [expr {108.6 + 3.1 * $k}] 1 10 4  T    VG VA  VA
+}
+for {set k 0} {$k < 6} {incr k} {
+    mos sg13_lv_pmos  64.0 [expr {108.6 + 3.1 * $k}] 1 10 4  X    VG VDD VDD
+}
+for {set k 0} {$k < 6} {incr k} {
+    mos sg13_lv_nmos 111.0 [expr {109.1 + 4.1 * $k}] 2 4 10  OUT  NB VSS VSS
+}
+for {set k 0} {$k < 4} {incr k} {
+    mos sg13_lv_nmos 147.5 [expr {109.1 + 4.1 * $k}] 2 4 5   NB   NB VSS VSS
+}
+mos sg13_lv_nmos     164.0 109.1                       2 4 1   TAIL NB VSS VSS
+
+# ------------------------------------------------------------------
+# Row 2: start-up NMOS, input pair, MSN, RR
+# ------------------------------------------------------------------
+
+mos sg13_lv_nmos  40.00 157.2 1   1   1  VG     S      VSS VSS
+mos sg13_lv_nmos  44.41 157.2 0.5 0.5 1  PULL_N S      VSS VSS
+mos sg13_lv_nmos  50.32 157.2 1   4   1  R      R      VSS VSS
+mos sg13_lv_nmos  57.98 157.2 1   4   1  T      R      VSS VSS
+mos sg13_lv_nmos  70.02 157.2 1   4   3  T2     R      VSS VSS
+mos sg13_lv_nmos  80.31 157.2 1   0.5 1  T      HOLD_N T2  VSS
+mos sg13_lv_nmos  84.47 157.2 1   0.5 1  HOLD_N T      VSS VSS
+mos sg13_lv_nmos  88.63 157.2 0.5 0.5 1  HOLD   HOLD_N VSS VSS
+
+# input pair, M1 M2 M2 M1, a dummy at each end
+foreach {k drain gate source} {0 VSS VSS VSS 1 D1 INP TAIL 2 D2 INN TAIL 3 D2 INN TAIL 4 D1 INP TAIL 5 VSS VSS VSS} {
+    mos sg13_lv_nmos [expr {98.0 + 13.0 * $k}] 161.7 10 10 1 $drain $gate $source VSS
+}
+mos sg13_lv_nmos 173.0 157.2 1 0.5 1  D1 HOLD OUT VSS
+
+resistor_chain rppd 0.5 70 4.0 2.0 196.0 16 X VSS RR
+
+# ------------------------------------------------------------------
+# Row 3: start-up PMOS, loads, M6, MSP
+# ------------------------------------------------------------------
+
+mos sg13_lv_pmos  49.69 170.8 1   10  2  S      VG     VDD VDD
+mos sg13_lv_pmos  68.54 170.8 1   10  1  R      VG     VDD VDD
+mos sg13_lv_pmos  77.45 170.8 0.5 0.5 1  PULL_N S      VDD VDD
+mos sg13_lv_pmos  82.36 170.8 0.3 2   1  HOLD_N T      VDD VDD
+mos sg13_lv_pmos  87.27 170.8 1   0.5 1  HOLD   HOLD_N VDD VDD
+
+# Loads, M3 M4 M4 M3 from the bottom with a dummy at each end. The rows
+# are offset in x so that each row's terminals rise clear of the rows above;
+# the offsets of M3 and of M4 both average zero.
+set load_x 117.0
+foreach {k offset drain gate} {0 -5.0 VDD VDD 1 0.0 D2 D2 2 2.5 D1 D2 3 -2.5 D1 D2 4 0.0 D2 D2 5 5.0 VDD VDD} {
+    mos sg13_lv_pmos [expr {$load_x + $offset}] [expr {171.425 + 4.35 * $k}] 2.25 40 1 $drain $gate VDD VDD
+}
+mos sg13_lv_pmos 157.85 174.8 9 4   6  OUT D1      VDD VDD
+mos sg13_lv_pmos 174.71 170.8 1 0.5 1  D1  PULL_N  OUT VDD
+
+# ------------------------------------------------------------------
+# Row 4: diodes, CS, RB, RZ, CC, MW
+# ------------------------------------------------------------------
+
+npn_device 41.5 216.6 X X
+npn_device 48.2 216.6 S X
+mim 58.1 224.0 10 VDD S
+resistor_chain rhigh 0.5 20.625 65.0 2.0 226.0 4 VDD NB RB
+resistor_chain rppd  1   31.67  74.0 2.5 231.0 12 D1 NZ RZ
+foreach x {117.0 147.0 177.0} {
+    mim $x 231.0 26.8 NZ OUT
+}
+mos sg13_lv_pmos 103.4 249.2 0.3 200 1  W  VSS VDD VDD  90.6
+mos sg13_lv_pmos 107.6 252.6 0.3 200 1  S  VSS W   W    86.4
+
+# ------------------------------------------------------------------
+# Amplifier inputs, supplies and tracks
+# ------------------------------------------------------------------
+
+# inputs from the resistor taps, over the VSS rail, then on Metal4
 foreach {net x y from} [list INN 37.0 [expr {$res_y + $r1_track}] 2 INP 172.0 [expr {$res_y + $r2_track}] 3] {
-    set high [dict get $tracks_high $net]
     if {$from == 2} { cut 2 $x $y }
     pad metal3 $x $y v
     vwire metal3 $x $y 104.5 0.3
     pad metal3 $x 104.5 v
-    rise $x 104.5 3 4
-    vwire metal4 $x 104.5 [expr {$high + 0.25}] 0.3
-    cut 4 $x $high
-    pad metal5 $x $high h
-    hwire metal5 $x [lindex [lsort -real [dict get $reach_high $net]] 0] $high 0.3
+    join $net $x 104.5 3
 }
 
-# VSS to the substrate ring, VDD and VG up to the bus rows of the core
-set vss_low [dict get $tracks_low VSS]
-hwire metal5 [expr {$ring_left + 0.3}] 44.0 $vss_low 0.3
-rect metal1 [expr {$ring_left + 0.05}] [expr {$vss_low - 0.25}] [expr {$ring_left + 0.55}] [expr {$vss_low + 0.25}]
-rise [expr {$ring_left + 0.3}] $vss_low 1 5
-pad metal5 [expr {$ring_left + 0.3}] $vss_low h
-foreach {net x track bus} [list VDD 210.0 [dict get $tracks_high VDD] $bus_vdd VG 17.0 [dict get $tracks_low VG] $bus_vg] {
-    hwire metal5 $x [lindex [lsort -real [dict get [expr {$net eq "VG" ? $reach_low : $reach_high}] $net]] 0] $track 0.3
-    cut 4 $x $track
-    pad metal5 $x $track h
-    vwire metal4 $x [expr {$track - 0.25}] [expr {$bus + 0.25}] 0.3
+# VSS to the substrate ring
+set x [expr {$ring_left + 0.3}]
+set y [track_y low VSS]
+dict lappend reach {low VSS} $x
+rect metal1 [expr {$ring_left + 0.05}] [expr {$y - 0.25}] [expr {$ring_left + 0.55}] [expr {$y + 0.25}]
+rise $x $y 1 5
+pad metal5 $x $y h
+
+# VA to the core's VA line
+set x [res_x 1]
+set y [track_y low VA]
+dict lappend reach {low VA} $x
+rise $x $y 3 5 h
+
+# VDD and VG up to the bus rows of the core
+set y [track_y top VDD]
+dict lappend reach {top VDD} 210.0
+cut 4 210.0 $y
+pad metal5 210.0 $y h
+vwire metal4 210.0 [expr {$y - 0.25}] [expr {$bus_vdd + 0.25}] 0.3
+set y [track_y high VG]
+vwire metal4 17.0 [expr {$y - 0.25}] [expr {$bus_vg + 0.25}] 0.3
+foreach {x bus} [list 210.0 $bus_vdd 17.0 $bus_vg] {
     cut 3 $x $bus
     pad metal3 $x $bus v
     cut 2 $x $bus
+}
+
+# Links that reach set low keep clear of MT's lines at 8.0 and 18.4 um.
+tracks {
+    VSS     9.6   VDD    10.4   X      11.2   T      12.0   OUT    12.8
+    NB     13.6   TAIL   14.4   INN    15.2   INP    16.0   VG     17.0
+    D1     19.6   D2     20.4   S      21.2   PULL_N 22.0   R      22.8
+    HOLD_N 23.6   HOLD   24.4
 }
 
 # ------------------------------------------------------------------
@@ -639,7 +707,8 @@ pin VB      metal2 [expr {$pmos_x0 + 8.5 * $pmos_dx}] $bus_vb
 pin VQ2     metal2 [expr {$npn_x0 + 3.5 * $npn_dx}] $bus_vq2
 pin VA_TAP  metal2 37.0 [expr {$res_y + $r1_track}]
 pin VB_TAP  metal3 172.0 [expr {$res_y + $r2_track}]
-pin AMP_OUT metal5 140.0 [dict get $tracks_low OUT]
+pin AMP_OUT metal5 140.0 [track_y mid OUT]
+pin HOLD    metal5 60.0  [track_y mid HOLD]
 
 select top cell
 gds write bandgap.gds

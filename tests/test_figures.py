@@ -79,6 +79,41 @@ def test_tap_shift_refuses_a_bad_reading(settled, regulated):
         figures.tap_shift_mv(settled, regulated)
 
 
+def test_sweep_crossings_one_state():
+    drive = [-0.3, -0.2, -0.1, 0.1, 0.2]
+    current = [2.0, 5.0, 10.0, 20.0, 40.0]
+    assert figures.sweep_crossings(drive, current) == [pytest.approx(15.0)]
+
+
+def test_sweep_crossings_finds_a_second_state():
+    drive = [-0.2, 0.1, 0.2, -0.1, -0.2, 0.3]
+    current = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    assert len(figures.sweep_crossings(drive, current)) == 3
+
+
+@pytest.mark.parametrize("drive", [[-0.2, 0.0, -0.1, -0.3], [0.1, 0.2, 0.3, 0.4]])
+def test_sweep_crossings_no_change_of_sign(drive):
+    assert figures.sweep_crossings(drive, [1.0, 2.0, 3.0, 4.0]) == []
+
+
+def test_sweep_crossings_through_an_exact_zero():
+    assert figures.sweep_crossings([-0.1, 0.0, 0.1], [1.0, 2.0, 3.0]) == [pytest.approx(2.0)]
+
+
+def test_sweep_crossings_order_of_sign_does_not_matter():
+    up = figures.sweep_crossings([-0.1, 0.1, 0.3], [10.0, 20.0, 30.0])
+    down = figures.sweep_crossings([0.1, -0.1, -0.3], [10.0, 20.0, 30.0])
+    assert up == down == [pytest.approx(15.0)]
+
+
+@pytest.mark.parametrize("drive, current", [([-0.1, float("nan"), 0.1], [1.0, 2.0, 3.0]),
+                                            ([-0.1, 0.1, 0.2], [1.0, 2.0]),
+                                            ([-0.1, 0.1], [1.0, 2.0])])
+def test_sweep_crossings_refuses_a_bad_sweep(drive, current):
+    with pytest.raises(figures.FigureError):
+        figures.sweep_crossings(drive, current)
+
+
 def test_release_ratio_known_answer():
     assert figures.release_ratio(11.0, 20.0) == pytest.approx(0.55)
 
@@ -207,6 +242,84 @@ def test_no_crossing_fails():
 
 
 # ------------------------------------------------------------------
+# Noise of each block
+# ------------------------------------------------------------------
+
+# bandgap 3 and 4 nA, trim 2 nA, mirror 4 nA, lane load 2 nA: 7 nA in all
+SUMMARY = """\
+inoise_total = 1.2e-03
+inoise_total_n.xdut.xbg.xamp.xm1.nsg13_lv_nmos_idid = 5.0e-04
+onoise_total = 7.0e-09
+onoise_total_n.xdut.xbg.xamp.xm1.nsg13_lv_nmos = 2.6e-04
+onoise_total_n.xdut.xbg.xamp.xm1.nsg13_lv_nmos_flicker = 0.0e+00
+onoise_total_n.xdut.xbg.xamp.xm1.nsg13_lv_nmos_flicker = 3.0e-09
+onoise_total_q.xdut.xbg.xcore.xq1[0].qnpn13g2_ic = 4.0e-09
+onoise_total_n.xdut.xtrim.xm5.nsg13_lv_pmos_idid = 2.0e-09
+onoise_total_n.xdut.xdist.xr_shift.nr1 = 2.1e-04
+onoise_total_n.xdut.xdist.xr_shift.nr1_body thermal noise = 4.0e-09
+onoise_total_n.xdut.xdist.xr_shift.nr1_end 1 resistance thermal noise = 0.0e+00
+onoise_total_n.xlane0.xmtail.nsg13_lv_nmos_idid = 2.0e-09
+rms = 7.0e-03
+"""
+
+
+def test_noise_shares_known_answer():
+    shares = figures.noise_shares(SUMMARY)
+    assert shares["bandgap"] == pytest.approx(5e-9)
+    assert shares["trim"] == pytest.approx(2e-9)
+    assert shares["dist"] == pytest.approx(4e-9)
+    assert shares["sources"] == pytest.approx(7e-9)
+
+
+def test_noise_shares_follow_the_block():
+    swapped = SUMMARY.replace("xdut.xbg.", "xdut.other.").replace("xdut.xdist.", "xdut.xbg.")
+    shares = figures.noise_shares(swapped.replace("xdut.other.", "xdut.xdist."))
+    assert shares["bandgap"] == pytest.approx(4e-9)
+    assert shares["dist"] == pytest.approx(5e-9)
+
+
+def test_noise_share_doubles_with_its_source():
+    # trim 4 nA makes 65 nA squared in all
+    doubled = SUMMARY.replace("pmos_idid = 2.0e-09", "pmos_idid = 4.0e-09")
+    shares = figures.noise_shares(doubled.replace("onoise_total = 7.0e-09", f"onoise_total = {math.sqrt(65)}e-09"))
+    assert shares["trim"] == pytest.approx(4e-9)
+    assert shares["bandgap"] == pytest.approx(5e-9)
+
+
+def test_noise_sources_must_add_up_to_the_total():
+    with pytest.raises(FigureError, match="add up"):
+        figures.noise_shares(SUMMARY.replace("onoise_total = 7.0e-09", "onoise_total = 8.0e-09"))
+
+
+@pytest.mark.parametrize("line, words", [
+    ("onoise_total_n.xdut.xbg.xm2.nsg13_lv_nmos_idid 1.0e-09", "unparsed"),
+    ("onoise_total_n.xdut.xbg.xm2.nsg13_lv_nmos_idid = garbled", "unparsed"),
+    ("onoise_total_n.xdut.xbg.xm2.nsg13_lv_nmos_idid = nan", "nan"),
+    ("onoise_total_n.xdut.xbg.xm2.nsg13_lv_nmos_idid = -1.0e-09", "-1e-09"),
+])
+def test_noise_summary_refuses_a_garbled_line(line, words):
+    with pytest.raises(FigureError, match=words):
+        figures.noise_shares(SUMMARY + line + "\n")
+
+
+@pytest.mark.parametrize("text, words", [
+    (SUMMARY.replace("onoise_total = 7.0e-09\n", ""), "0 onoise_total lines"),
+    (SUMMARY.replace("xdut.xtrim.", "xdut.xspare."), "no source lines under xdut.xtrim"),
+])
+def test_noise_summary_refuses_an_incomplete_summary(text, words):
+    with pytest.raises(FigureError, match=words):
+        figures.noise_shares(text)
+
+
+def test_noise_summary_file_must_exist_and_hold_lines(tmp_path):
+    with pytest.raises(FigureError, match="missing"):
+        figures.read_noise_summary(tmp_path / "noise_summary.txt")
+    (tmp_path / "noise_summary.txt").write_text("\n")
+    with pytest.raises(FigureError, match="empty"):
+        figures.read_noise_summary(tmp_path / "noise_summary.txt")
+
+
+# ------------------------------------------------------------------
 # Reading logs
 # ------------------------------------------------------------------
 
@@ -255,3 +368,9 @@ def test_range_end_names_both_ends():
 def test_range_end_refuses_other_input(text):
     with pytest.raises(figures.FigureError):
         figures.range_end(text)
+
+
+def test_transient_ops_counts_each_fallback():
+    log = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    assert figures.transient_ops(log * 3) == 3
+    assert figures.transient_ops("Note: Starting source stepping\nNote: Source stepping completed\n") == 0

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import math
+from dataclasses import replace
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 import pytest
 
 from bidtrim import model
-from bidtrim.model import ModelError, Resistance
+from bidtrim.model import LoopOffset, ModelError, Resistance
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
@@ -117,8 +118,24 @@ def test_box_tempco_known_answer():
 def test_doubled_ptat_is_caught_before_any_prediction():
     truth = model_cases.core(ptat_scale=2.0)
     data = model.read_block_data(truth.resistor_log(), truth.fit_log(), FIT_TEMPS)
-    with pytest.raises(ModelError, match="I_PTAT misses the core's"):
-        model.check_terms(model.fit_model(data).core, FIT_TEMPS, data.va, data.vb, data.vq2, bound_pct=0.4)
+    with pytest.raises(ModelError, match="beyond a loop offset"):
+        model.fit_model(data)
+
+
+def test_loop_offset_comes_back():
+    # 0.7 mV at 27 C rising 5 uV/C, as the op-amp's offset reaches the core nodes
+    truth = model_cases.core(offset=LoopOffset(0.7e-3, 5e-6))
+    result = fitted(truth)
+    assert (result.core.offset.value0, result.core.offset.slope) == pytest.approx((0.7e-3, 5e-6), rel=1e-6)
+    assert worst_error_pct(result, truth) < 1e-4
+    data = model.read_block_data(truth.resistor_log(), truth.fit_log(), FIT_TEMPS)
+    assert model.check_terms(result.core, FIT_TEMPS, data.va, data.vb, data.vq2, bound_pct=1e-4) < 1e-4
+
+
+def test_an_offset_with_the_wrong_sign_moves_the_prediction():
+    truth = model_cases.core(offset=LoopOffset(2e-3, 0.0))
+    wrong = replace(fitted(truth), core=replace(fitted(truth).core, offset=LoopOffset(-2e-3, 0.0)))
+    assert worst_error_pct(wrong, truth) > AGREEMENT_PCT
 
 
 @pytest.mark.parametrize("field, factor", [("r3_units", 2.0), ("r3_units", 0.5), ("r1_units", 2.0)])

@@ -24,20 +24,18 @@ xlane6 bias6 lane_vdd 0 cml_tail
 xlane7 bias7 lane_vdd 0 cml_tail
 
 * Normal operating state, a hint for the operating point only. Without the
-* inner nodes of the loop and the mirror, most operating points fall back to
-* source stepping and take ten times as long. The diode and bias levels move
-* with the corner's supply, which stands for its temperature here: the corners
-* pair 1.08 V with -20 C and 1.32 V with 100 C. The levels are those of
-* benches/lanes.spice, on the hierarchical names of the core's schematic,
-* because ngspice stops on a nodeset whose net the netlist lacks.
-.nodeset v(xdut.vg)={vdd-0.455+0.6*(vdd-1.2)} v(xdut.iref)={0.415-0.16*(vdd-1.2)}
-+ v(xdut.xbg.va)={0.658-0.7*(vdd-1.2)} v(xdut.xbg.vb)={0.658-0.7*(vdd-1.2)}
-+ v(xdut.xbg.va_tap)={0.535-0.57*(vdd-1.2)} v(xdut.xbg.vb_tap)={0.535-0.57*(vdd-1.2)}
-+ v(xdut.xbg.vq2)={0.603-0.8*(vdd-1.2)}
-+ v(xdut.xbg.xstart.x)={0.622-0.85*(vdd-1.2)} v(xdut.xbg.xstart.s)=0.02
-+ v(xdut.xbg.xamp.d1)={vdd-0.349+0.55*(vdd-1.2)} v(xdut.xbg.xamp.d2)={vdd-0.349+0.55*(vdd-1.2)}
-+ v(xdut.xbg.xamp.nz)={vdd-0.349+0.55*(vdd-1.2)}
-+ v(xdut.xbg.xamp.tail)=0.25 v(xdut.xbg.xamp.s1)=0.36 v(xdut.xbg.xamp.s2)=0.36
-+ v(xdut.xbg.xamp.nb)={0.22-0.45*(vdd-1.2)} v(xdut.xbg.xamp.zero)=0.01 v(xdut.xbg.xamp.lift)={vdd}
-+ v(xdut.xdist.ngate)={0.363-0.3*(vdd-1.2)} v(xdut.xdist.pgate)={vdd-0.513+0.4*(vdd-1.2)}
-+ v(xdut.xdist.pcascode)={vdd-0.677+0.4*(vdd-1.2)}
+* levels of the core, the start-up's replica leg and the mirror, some operating
+* points fall back to a transient one at cold and slow corners. The diode and
+* bias levels move with the corner's supply, which stands for its temperature
+* here: the corners pair 1.08 V with -20 C and 1.32 V with 100 C. The levels are
+* those of benches/lanes.spice, on the hierarchical names of the core's
+* schematic, because ngspice stops on a nodeset whose net the netlist lacks.
+.nodeset v(xdut.vg)={0.744+1.582*(vdd-1.2)+0.78*(vdd-1.2)*(vdd-1.2)} v(xdut.iref)={0.417-0.311*(vdd-1.2)-0.12*(vdd-1.2)*(vdd-1.2)}
++ v(xdut.xbg.va)={0.659-0.713*(vdd-1.2)-1.34*(vdd-1.2)*(vdd-1.2)} v(xdut.xbg.vb)={0.659-0.713*(vdd-1.2)-1.34*(vdd-1.2)*(vdd-1.2)}
++ v(xdut.xbg.va_tap)={0.535-0.579*(vdd-1.2)-1.09*(vdd-1.2)*(vdd-1.2)} v(xdut.xbg.vb_tap)={0.535-0.579*(vdd-1.2)-1.09*(vdd-1.2)*(vdd-1.2)}
++ v(xdut.xbg.vq2)={0.603-0.810*(vdd-1.2)-1.51*(vdd-1.2)*(vdd-1.2)}
++ v(xdut.xbg.xstart.x)={0.658-0.713*(vdd-1.2)-1.34*(vdd-1.2)*(vdd-1.2)} v(xdut.xbg.xstart.s)=0.013
++ v(xdut.xdist.ngate)={0.364-0.314*(vdd-1.2)-0.11*(vdd-1.2)*(vdd-1.2)} v(xdut.xdist.pgate)={0.686+1.502*(vdd-1.2)+0.68*(vdd-1.2)*(vdd-1.2)}
++ v(xdut.xdist.pcascode)={0.522+1.300*(vdd-1.2)+0.51*(vdd-1.2)*(vdd-1.2)} v(xdut.xdist.hn2)={vdd} v(xdut.xdist.hold_d)=0
++ v(xdut.xbg.xamp.d1)={0.705+1.085*(vdd-1.2)-0.38*(vdd-1.2)*(vdd-1.2)} v(xdut.xbg.xamp.d2)={0.725+1.176*(vdd-1.2)-0.23*(vdd-1.2)*(vdd-1.2)}
++ v(xdut.xbg.xamp.tail)={0.389-0.011*(vdd-1.2)-0.46*(vdd-1.2)*(vdd-1.2)} v(xdut.xbg.xamp.nb)={0.220-0.453*(vdd-1.2)-0.16*(vdd-1.2)*(vdd-1.2)}

@@ -120,7 +120,21 @@ def compliance(log, folder):
     return results
 
 
-BENCHES = {"startup": startup, "trim_codes": trim_codes, "compliance": compliance}
+# ------------------------------------------------------------------
+# Output hold on a slow supply ramp
+# ------------------------------------------------------------------
+
+def hold_ramp(log, folder):
+    figures.no_transient_op(log)
+
+    def one(tag):
+        return series(read_points(log, tag), 1, tag)[0]
+
+    return {"release_v": one("hold_release_supply"), "plateau_top_v": one("hold_plateau_top"),
+            "settled_ua": one("hold_settled")}
+
+
+BENCHES = {"startup": startup, "trim_codes": trim_codes, "compliance": compliance, "hold_ramp": hold_ramp}
 
 
 def main():

@@ -23,9 +23,10 @@ RECORD_SIM = signoff sim $(RECORDS_CONFIG) -j $(JOBS)
 # digest of what the runs read, so a netlist rebuilt during a record fails it.
 RECORD_STAMP = $(SUMMARY) stamp build/records/$@.started
 
-.PHONY: records crossings startup_seeds function_seeds trim_seeds outputs_seeds compliance_sweep trim-report
+.PHONY: records crossings startup_seeds release_seeds hold_seeds function_seeds trim_seeds outputs_seeds \
+        compliance_sweep trim-report
 
-records: crossings compliance_sweep startup_seeds function_seeds trim_seeds outputs_seeds
+records: crossings compliance_sweep startup_seeds release_seeds hold_seeds function_seeds trim_seeds outputs_seeds
 
 build/records:
 	mkdir -p $@
@@ -34,7 +35,7 @@ build/records:
 # Shortest benches at the crossings
 # ------------------------------------------------------------------
 
-crossings: netlist | build/records
+crossings: netlist layout extracted $(VENV)/done | build/records
 	$(RECORD_STAMP)
 	rm -rf build/records_crossings
 	for corner in $(CROSSING_CORNERS); do \
@@ -51,7 +52,7 @@ crossings: netlist | build/records
 # Start-up over mismatch seeds
 # ------------------------------------------------------------------
 
-startup_seeds: netlist | build/records
+startup_seeds: netlist layout extracted $(VENV)/done | build/records
 	$(RECORD_STAMP)
 	rm -rf build/records_startup_seeds
 	$(RECORD_SIM) startup_10us --corner $(SIGNOFF_CORNERS) $(STARTUP_AT) --samples $(SEEDS) \
@@ -63,10 +64,32 @@ startup_seeds: netlist | build/records
 	  --command "make $@ SEEDS=$(SEEDS)" --started build/records/$@.started --output build/records/$@.txt
 
 # ------------------------------------------------------------------
+# Start-up release, single state and output hold over mismatch seeds
+# ------------------------------------------------------------------
+
+RELEASE_CORNERS := slow_cold,fast_hot
+
+release_seeds: netlist layout extracted $(VENV)/done | build/records
+	$(RECORD_STAMP)
+	rm -rf build/records_release_seeds
+	$(RECORD_SIM) release vg_sweep --corner $(RELEASE_CORNERS) --at temp=-20 --at vdd=1.08,1.32 \
+	  --samples $(SEEDS) --out build/records_release_seeds; test $$? -le 1
+	$(SUMMARY) release_seeds build/records_release_seeds --seeds $(SEEDS) --corners $(RELEASE_CORNERS) \
+	  --points=-20/1.08,1.32 --command "make $@ SEEDS=$(SEEDS)" --started build/records/$@.started \
+	  --output build/records/$@.txt
+
+hold_seeds: netlist layout extracted $(VENV)/done | build/records
+	$(RECORD_STAMP)
+	rm -rf build/records_hold_seeds
+	$(RECORD_SIM) hold_ramp --corner slow_cold --samples $(SEEDS) --out build/records_hold_seeds; test $$? -le 1
+	$(SUMMARY) hold_seeds build/records_hold_seeds --seeds $(SEEDS) --corners slow_cold \
+	  --command "make $@ SEEDS=$(SEEDS)" --started build/records/$@.started --output build/records/$@.txt
+
+# ------------------------------------------------------------------
 # Production trim and trimmed outputs over mismatch seeds
 # ------------------------------------------------------------------
 
-function_seeds: netlist | build/records
+function_seeds: netlist layout extracted $(VENV)/done | build/records
 	$(RECORD_STAMP)
 	rm -rf build/records_function_seeds
 	$(RECORD_SIM) function trimmed --corner $(SIGNOFF_CORNERS) --samples $(SEEDS) \
@@ -78,7 +101,7 @@ function_seeds: netlist | build/records
 # Trim bit weights over mismatch seeds
 # ------------------------------------------------------------------
 
-trim_seeds: netlist | build/records
+trim_seeds: netlist layout extracted $(VENV)/done | build/records
 	$(RECORD_STAMP)
 	rm -rf build/records_trim_seeds
 	$(RECORD_SIM) trim_codes --corner $(SIGNOFF_CORNERS) --samples $(SEEDS) \
@@ -90,7 +113,7 @@ trim_seeds: netlist | build/records
 # Untrimmed outputs and offset over mismatch seeds
 # ------------------------------------------------------------------
 
-outputs_seeds: netlist | build/records
+outputs_seeds: netlist layout extracted $(VENV)/done | build/records
 	$(RECORD_STAMP)
 	rm -rf build/records_outputs_seeds
 	$(RECORD_SIM) outputs --corner $(SIGNOFF_CORNERS) --samples $(SEEDS) \
@@ -103,7 +126,7 @@ outputs_seeds: netlist | build/records
 # Output compliance
 # ------------------------------------------------------------------
 
-compliance_sweep: netlist | build/records
+compliance_sweep: netlist layout extracted $(VENV)/done | build/records
 	$(RECORD_STAMP)
 	rm -rf build/records_compliance_sweep
 	$(RECORD_SIM) compliance --corner $(SIGNOFF_CORNERS) --out build/records_compliance_sweep; test $$? -le 1
@@ -116,7 +139,7 @@ compliance_sweep: netlist | build/records
 
 # The model bench fits the nominal model at each corner; the dies take their
 # sigmas from the committed 30-seed records, and a missing one stops the report.
-trim-report: netlist $(VENV)/done | build/records
+trim-report: netlist layout extracted $(VENV)/done | build/records
 	rm -rf build/records_trim_report
 	$(RECORD_SIM) model --corner $(SIGNOFF_CORNERS) --out build/records_trim_report; test $$? -le 1
 	$(VENV)/bin/python benches/records/trim_report.py build/records_trim_report --corners $(SIGNOFF_CORNERS) \

@@ -29,6 +29,8 @@ foreach lane 0 1 2 3 4 5 6 7
   let regulated = i(vsense$lane)[cold]*1e6
   echo "startup_regulated_cold $lane $&regulated"
 end
+* each sweep starts from the hints, not from the other sweep's far end
+reset
 dc temp $&hint_temp 101 1
 let at = "temp-sweep"[hot]
 echo "startup_reference_hot 0 $&at"

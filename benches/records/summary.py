@@ -489,9 +489,78 @@ def compliance_sweep(arguments):
 # Command line
 # ------------------------------------------------------------------
 
+# ------------------------------------------------------------------
+# Start-up release and the loop-broken sweep over seeds
+# ------------------------------------------------------------------
+
+RELEASE_WINDOW = (0.62, 0.80)
+RESTORING_FLOOR_MV = 3.5
+
+
+def release_seeds(arguments):
+    folder = Path(arguments.folder)
+    corners = arguments.corners.split(",")
+    points = points_of(arguments.points)
+    release_runs = sample_runs(folder, "release", corners, arguments.seeds, points)
+    sweep_runs = sample_runs(folder, "vg_sweep", corners, arguments.seeds, points)
+    rows = [("corner", "temp C", "vdd V", "samples", "release mean", "sigma", "mean -3 sigma", "mean +3 sigma",
+             "least restoring mV", "samples with one state")]
+    failures = []
+    outside = 0
+    samples = range(1, arguments.seeds + 1)
+    for corner in corners:
+        for point in points:
+            keys = [(corner, point, sample) for sample in samples]
+            release = list(gather(release_runs, keys, "post.log", ["ratio", "restoring_mv"], failures).values())
+            sweep = list(gather(sweep_runs, keys, "post.log", ["crossings"], failures).values())
+            cells = [corner, f"{point[0]:g}", f"{point[1]:g}", judged(release, arguments.seeds)]
+            if len(release) < 2:
+                rows.append(tuple(cells + ["-"] * 6))
+                continue
+            ratio = np.array([result["ratio"] for result in release])
+            mean, sigma = float(ratio.mean()), float(ratio.std(ddof=1))
+            low, high = mean - 3 * sigma, mean + 3 * sigma
+            outside += int(low < RELEASE_WINDOW[0] or high > RELEASE_WINDOW[1])
+            single = sum(result["crossings"] == 1 for result in sweep)
+            rows.append(tuple(cells + [number(mean), number(sigma, 4), number(low), number(high),
+                                       number(min(result["restoring_mv"] for result in release), 3),
+                                       f"{single} of {len(sweep)}"]))
+    lines = header(arguments) + [f"samples  ngspice seeds 1 to {arguments.seeds}", ""]
+    lines += table(rows)
+    lines += ["", f"{outside} corner and supply pairs put mean +-3 sigma of the release outside "
+                  f"{RELEASE_WINDOW[0]} to {RELEASE_WINDOW[1]}"]
+    lines += failure_lines(failures, "Runs")
+    return lines, not failures
+
+
+def hold_seeds(arguments):
+    folder = Path(arguments.folder)
+    corners = arguments.corners.split(",")
+    runs = sample_runs(folder, "hold_ramp", corners, arguments.seeds)
+    rows = [("corner", "samples", "highest release V", "mean release V", "highest plateau HOLD V",
+             "least settled uA")]
+    failures = []
+    samples = range(1, arguments.seeds + 1)
+    for corner in corners:
+        results = list(gather(runs, [(corner, None, sample) for sample in samples], "post.log",
+                              ["release_v", "plateau_top_v", "settled_ua"], failures).values())
+        cells = [corner, judged(results, arguments.seeds)]
+        if not results:
+            rows.append(tuple(cells + ["-"] * 4))
+            continue
+        release = [result["release_v"] for result in results]
+        rows.append(tuple(cells + [number(max(release)), number(float(np.mean(release))),
+                                   number(max(result["plateau_top_v"] for result in results)),
+                                   number(min(result["settled_ua"] for result in results))]))
+    lines = header(arguments) + [f"samples  ngspice seeds 1 to {arguments.seeds}", ""]
+    lines += table(rows)
+    lines += failure_lines(failures, "Runs")
+    return lines, not failures
+
+
 TARGETS = {"crossings": crossings, "startup_seeds": startup_seeds, "function_seeds": function_seeds,
            "trim_seeds": trim_seeds, "outputs_seeds": outputs_seeds,
-           "compliance_sweep": compliance_sweep}
+           "compliance_sweep": compliance_sweep, "release_seeds": release_seeds, "hold_seeds": hold_seeds}
 
 
 def main():

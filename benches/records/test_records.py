@@ -202,3 +202,64 @@ def test_startup_other_temperature_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(FigureError):
         post.startup(startup_log([20.0] * 8), ".")
+
+
+# ------------------------------------------------------------------
+# Output hold on a slow ramp, release over seeds
+# ------------------------------------------------------------------
+
+HOLD_LOG = "hold_release_supply 0 0.853\nhold_release_time 0 1.6e-04\nhold_plateau_top 0 2e-07\nhold_settled 0 18.5\n"
+
+
+def test_hold_ramp_figures():
+    results = post.hold_ramp(HOLD_LOG, ".")
+    assert results == {"release_v": pytest.approx(0.853), "plateau_top_v": pytest.approx(2e-07),
+                       "settled_ua": pytest.approx(18.5)}
+
+
+@pytest.mark.parametrize("log", [HOLD_LOG.replace("hold_release_supply 0 0.853\n", ""),
+                                 HOLD_LOG.replace("0.853", "0.8x"),
+                                 HOLD_LOG + "Note: Transient op started\n"])
+def test_hold_ramp_refuses_a_bad_log(log):
+    with pytest.raises(FigureError):
+        post.hold_ramp(log, ".")
+
+
+def release_tree(folder, ratios, restoring, crossings):
+    for sample, (ratio, restore, count) in enumerate(zip(ratios, restoring, crossings), start=1):
+        for bench, text in (("release", f"ratio = {ratio}\nrestoring_mv = {restore}\n"),
+                            ("vg_sweep", f"crossings = {count}\n")):
+            run = folder / "spec" / bench / f"slow_cold_temp_-20_vdd_1.08_sample_{sample}"
+            run.mkdir(parents=True)
+            (run / "post.log").write_text(text)
+
+
+def release_arguments(folder, seeds):
+    return type("Arguments", (), {"folder": str(folder), "corners": "slow_cold", "points": "-20/1.08",
+                                  "seeds": seeds})()
+
+
+@pytest.mark.parametrize("restoring", [[20.0, 5.0, 30.0], [5.0, 30.0, 20.0]])
+def test_release_seeds_statistics(tmp_path, monkeypatch, restoring):
+    monkeypatch.setattr(summary, "header", lambda arguments: [])
+    release_tree(tmp_path, [0.70, 0.72, 0.74], restoring, [1, 1, 2])
+    lines, complete = summary.release_seeds(release_arguments(tmp_path, 3))
+    row = next(line for line in lines if line.startswith("slow_cold"))
+    assert complete
+    assert "0.720" in row and "0.0200" in row and "0.660" in row and "0.780" in row
+    assert "5.000" in row and "2 of 3" in row
+    assert lines[-1].startswith("0 corner")
+
+
+def test_release_seeds_window_miss(tmp_path, monkeypatch):
+    monkeypatch.setattr(summary, "header", lambda arguments: [])
+    release_tree(tmp_path, [0.60, 0.72, 0.84], [20.0] * 3, [1] * 3)
+    lines, _ = summary.release_seeds(release_arguments(tmp_path, 3))
+    assert lines[-1].startswith("1 corner")
+
+
+def test_release_seeds_missing_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(summary, "header", lambda arguments: [])
+    release_tree(tmp_path, [0.70, 0.72], [20.0] * 2, [1] * 2)
+    with pytest.raises(summary.RecordError):
+        summary.release_seeds(release_arguments(tmp_path, 3))

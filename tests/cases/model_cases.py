@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from bidtrim.model import (CODES, NOMINAL_CODE, Core, DiodeVoltage, LogRatio, Model, Resistance,
+from bidtrim.model import (CODES, NOMINAL_CODE, Core, DiodeVoltage, LogRatio, LoopOffset, Model, Resistance,
                            code_units, thermal_voltage)
 
 FIT_TEMPS    = (-10.0, 10.0, 45.0, 70.0, 90.0)
@@ -36,17 +36,20 @@ class SyntheticCore:
     weights: tuple = WEIGHTS
     ratios: tuple = RATIOS
 
-    # the core's PTAT term over the model's, as an op-amp offset would make it
+    # V(VA) - V(VB), the loop's offset at the core nodes
+    offset: LoopOffset = LoopOffset()
+
+    # the core's PTAT term over what its diodes and offset give
     ptat_scale: float = 1.0
 
     def model(self):
-        core = Core(self.unit, self.r1_units, self.r3_units, self.log_ratio, self.diode)
+        core = Core(self.unit, self.r1_units, self.r3_units, self.log_ratio, self.diode, self.offset)
         return Model(core, self.weights, self.ratios)
 
     def nodes(self, temp):
         va = float(self.diode(temp))
         vq2 = va - float(thermal_voltage(temp) * self.log_ratio(temp))
-        vb = vq2 + (va - vq2) * self.ptat_scale
+        vb = vq2 + (va - vq2 - float(self.offset(temp))) * self.ptat_scale
         return va, vb, vq2
 
     def bias(self, temp):

@@ -89,12 +89,12 @@ The macro is built from five leaf cells and two hand-written levels above them.
 | Cell | Kind | Contents |
 |---|---|---|
 | banba_core | xschem leaf | p1 and p2, Q1 (4 x npn13G2), Q2 (32 x npn13G2), R1, R2, R3 from one rppd unit |
-| error_amp | xschem leaf | two-stage Miller op-amp with a degenerated NMOS pair and its own bias |
-| startup | xschem leaf | replica npn leg that holds VG low until its diode conducts |
+| error_amp | xschem leaf | two-stage Miller op-amp with an undegenerated weak-inversion NMOS pair, its own bias, and switches that join D1 to OUT while the start-up pulls or the core is in triode |
+| startup | xschem leaf | rppd replica of the R1 leg that holds VG low until its diode conducts, and the triode detector that drives HOLD |
 | trim_array | xschem leaf | p3 and six binary-weighted PMOS bits with switches and inverters |
-| dist_mirror | xschem leaf | cascoded NMOS input mirror and nine cascoded PMOS outputs |
+| dist_mirror | xschem leaf | cascoded NMOS input mirror, nine cascoded PMOS outputs, and the output hold that keeps the input mirror off while HOLD is asserted |
 | bandgap | cells/bandgap.spice, layout/bandgap.tcl | banba_core, error_amp and startup; the drawn core |
-| bidtrim | cells/bidtrim.spice | bandgap with AMP_OUT joined to VG, trim_array and dist_mirror |
+| bidtrim | cells/bidtrim.spice | bandgap with AMP_OUT joined to VG and HOLD to dist_mirror, trim_array and dist_mirror |
 
 The leaf schematics in cells/ are drawn in xschem and netlisted by xschem with
 the kit's xschemrc (`make netlist`). In the core, the diodes and the resistor
@@ -121,10 +121,13 @@ centre 2 x 2 and a ring of dummies, each cell's substrate ring contacted. The
 68 rppd units of R1, R2 and R3 stand in one row, R1 and R2 interleaved unit by
 unit, R3 in the centre and a dummy at each end. p1 and p2 are 192 unit fingers
 in A B B A columns with dummy columns, inside one n-well ring. The error
-amplifier's pair and load are interleaved A B B A, its source resistors A B B
-A, and the Miller capacitor is four plates. Magic leaves EXTBlock and the
-rhigh nSD out of its GDS, so layout/resistor_layers.py adds them. The drawn
-core is shown in doc/bandgap_layout.png (made by `make plot`).
+amplifier's pair is a row A B B A with a dummy finger at each end, its loads
+are A B B A in stacked rows with end dummies, and the Miller capacitor is
+three plates. The triode detector MT sits in an n-well of its own, tied to
+VA, and the start-up's sixteen rppd replica units stand beside the start-up.
+Magic leaves EXTBlock and the rhigh nSD out of its GDS, so
+layout/resistor_layers.py adds them. The drawn core is shown in
+doc/bandgap_layout.png (made by `make plot`).
 
 `make extracted` takes the extracted netlist that the rows simulate
 (build/bandgap.pex.spice). layout/rules.py measures LU.b and the wide-metal
@@ -135,7 +138,8 @@ spacing rules on the built GDS (`make rules`).
 The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic,
 the kit's KLayout Python (named by PYTHON_EXE) and `signoff`, the project's
 sign-off tool. The Python packages of requirements.txt are installed into
-build/venv by the tests themselves.
+build/venv by every target that needs them. Every target that simulates the
+core builds the netlists, the drawn core and its extraction first.
 
 The main job, the production trim and power-up of the whole macro at the
 typical corner:
