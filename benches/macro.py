@@ -236,20 +236,31 @@ class SpiceTester(Tester):
             raise BenchError("read before any code was written")
         if self.hints is None:
             self.hints = tester_hints(self.env)
-        self.count += 1
         # The hints hold at code 32, where the reading first converges; the pins
         # then step to the code, as the trim deck steps them, because a fresh
         # operating point at a far code fell back to a transient one at slow_cold.
         lines = ["* ITEST reading at code " + str(self.code)]
         lines += macro_netlist(self.env, temp=PRODUCTION_TEMP, supply=f"vdd vdd 0 {PRODUCTION_VDD}",
                                trim_high=str(PRODUCTION_VDD), force_test=True, code=32, hints=self.hints)
-        # The triode detector's node at its low level: without it the reading
-        # at slow_cold fell back, and as a lane-deck hint it broke other samples.
-        lines.append(".nodeset v(xdut.xbg.xstart_t)=0")
         levels = [PRODUCTION_VDD if self.code >> bit & 1 else 0 for bit in range(6)]
-        lines += [".control", "op"] + [f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(levels)]
-        lines += ["op", "let itest = i(vforce)*1e6", "echo itest_ua $&itest", ".endc", ".end"]
-        log = run(self.folder, f"reading{self.count}_code{self.code}", "\n".join(lines) + "\n", direct=True)
+        control = [".control", "op"] + [f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(levels)]
+        control += ["op", "let itest = i(vforce)*1e6", "echo itest_ua $&itest", ".endc", ".end"]
+
+        # Direct Newton missed the reading at slow_cold unless the triode
+        # detector's node was hinted low, and missed it at fast_hot when it was.
+        # The reading takes the first of the two starts that converges directly;
+        # both solve the same circuit, and neither may step or fall back.
+        failures = []
+        for start in ([".nodeset v(xdut.xbg.xstart_t)=0"], []):
+            self.count += 1
+            try:
+                log = run(self.folder, f"reading{self.count}_code{self.code}",
+                          "\n".join(lines + start + control) + "\n", direct=True)
+                break
+            except BenchError as error:
+                failures.append(str(error))
+        else:
+            raise BenchError("; ".join(failures))
         return value(log, "itest_ua")
 
 

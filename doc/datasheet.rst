@@ -19,11 +19,14 @@ The reference is a Banba current-mode bandgap. One two-stage Miller op-amp
 forces the two diode nodes equal, so each of the matched branch PMOS carries
 a PTAT current VT ln(8)/R3 and a CTAT current Vf/R2. R2/R3 is chosen so that
 the rising rppd resistance cancels in the output current. A start-up circuit
-holds the loop out of its zero state until a replica diode conducts, and lets
-go at about half of the regulated current (start-up release in section 5). A
-6-bit binary-weighted PMOS trim array copies the branch current into the
-reference current IREF, and a cascoded PMOS distribution mirror turns IREF into
-the outputs.
+holds the loop out of its zero state until a replica of the R1 leg conducts,
+and lets go at 0.71 to 0.73 of the regulated current at -20 C (start-up
+release in section 5). A triode detector holds the outputs off while the
+branch PMOS are in triode or VG lies far below its regulated level, so that
+the outputs come up without overshooting on a supply ramp. A 6-bit
+binary-weighted PMOS trim array copies the branch current into the reference
+current IREF, and a cascoded PMOS distribution mirror turns IREF into the
+outputs.
 
 The macro has no logic. The trim pins are static CMOS levels from the SoC's
 fuse or register bank, so there is no logic testbench, reset test or digital
@@ -327,12 +330,15 @@ best kept short and shielded from the lane's switching nodes, because the
 output is a high-impedance cascode node. The lane load of every run is a
 diode-connected NMOS (W = 4 um, L = 1 um, two fingers) with 150 fF of route.
 
-The outputs come up with the supply. During a supply ramp the loop passes
-through a state in which the lane current can briefly reach several times its
-final value (figure 4): 4.3 to 4.6 times at tt and -20 C, less at 100 C, up to
-5.5 times at slow_cold. A lane that cannot take this current while VDD rises
-must hold its own tail off until the supply has settled. The outputs settle to
-within 0.02% of their final value 20 us after the end of a 10 us ramp.
+The outputs come up with the supply. While the supply is too low for the
+branch PMOS to leave triode, the core's HOLD signal keeps the distribution
+mirror's input off, so no output carries current; the hold lets go near
+0.85 V, and the mirror's own delay adds about 2 us, so that the loop has
+settled before the outputs come on. On the 10 us ramp of the sign-off
+benches the lane current stays within 1.5 times its final value (section 5),
+and it settles within 0.05% of its final value 20 us after the end of the
+ramp. Faster ramps and supply dips have not been recorded on this revision
+(section 8).
 
 ITEST is used only on the tester. In the application it is left open.
 
@@ -344,11 +350,12 @@ The items below are not met or not built, and stand in signoff/pending.
 =========================== ===================================================
 Item                        State
 =========================== ===================================================
-Power-up overshoot          up to 5.5 times the final current, against 1.5
-Op-amp offset               1.96 mV sigma at tt, against 0.6 mV
-Output noise (stretch)      0.14% rms, against 0.1%
-Untrimmed spread (stretch)  2.69% sigma, against 2%
-Trim deck at ff_wcs_hot_low two of 30 samples give no trim figure (record)
+Output noise (stretch)      0.11% rms, against 0.1%
+Fallback in the VG sweeps   one point of some release and VG sweeps needs
+                            ngspice's transient fallback at the release
+Hold chatter                HOLD toggles on a slow fall through about 0.8 V
+Records on this revision    start-up, release, hold, outputs and crossings
+                            records not yet run
 =========================== ===================================================
 
 9. Runs

@@ -473,10 +473,12 @@ the distribution mirror gets its two logic levels, because Newton otherwise
 starts it on the held branch. The op-amp's D1, D2, tail and bias nodes are
 hinted again. The lane bench now carries 18 hints, where it carried 21. A hint
 of HOLD itself made the trim deck's operating points fail at tt under
-mismatch and is not used. The production readings at 27 C and 1.20 V also
-hint the triode detector's node T at its low level, without which they fell
-back at slow_cold; as a hint of the lane bench it made the trim deck fall
-back in other samples, so it stays in the readings alone. The production readings now reach each code from code 32 with alter on
+mismatch and is not used. The production readings at 27 C and 1.20 V missed
+direct Newton at slow_cold unless the triode detector's node T was hinted
+low, and at fast_hot when it was; as a hint of the lane bench it made the
+trim deck fall back in other samples. Each reading therefore tries the start
+with T hinted and then the one without, and takes the first that converges
+directly; a reading that steps or falls back in both fails the bench. The production readings now reach each code from code 32 with alter on
 the pin sources, as the trim deck does, because a fresh operating point at
 code 16 started from levels solved at code 32 fell back at slow_cold. The start-up benches now reset before the second reference
 sweep, because a sweep that starts from the far end of the first one fell
