@@ -58,13 +58,16 @@ def startup(log):
     return {
         "error_pct": max(figures.error_pct(value, reference) for value, reference in zip(settled, regulated)),
         "final_ua": min(settled),
-        "loop_error_mv": abs(single(log, "startup_inputs_settled")),
         "loop_shift_mv": figures.tap_shift_mv(single(log, "startup_inputs_settled"),
                                               single(log, f"startup_inputs_regulated_{end}")),
         "peak_ratio": figures.peak_ratio(lanes(log, "startup_peak"), regulated),
         "hold_top_v": single(log, "startup_hold_top"),
         "hold_end_v": single(log, "startup_hold_end"),
     }
+
+
+def powerup(log):
+    return {"loop_error_mv": abs(single(log, "powerup_inputs_settled"))}
 
 
 def release(log):
@@ -121,7 +124,8 @@ def loop(log):
     return {"phase_margin_deg": margin, "crossover_khz": crossover / 1000}
 
 
-BENCHES = {"trim": trim, "outputs": outputs, "line": line, "startup": startup, "release": release,
+BENCHES = {"trim": trim, "outputs": outputs, "line": line, "startup": startup, "powerup": powerup,
+           "release": release,
            "vg_sweep": vg_sweep, "quiescent": quiescent, "noise": noise, "loop": loop}
 
 

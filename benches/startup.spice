@@ -1,45 +1,55 @@
 * startup.spice   supply ramp against the regulated operating point
 
-* The regulated solution is found by a temperature sweep to each end of the
-* range, from where the nodeset of lanes.spice holds for the run's supply
+* The regulated solution is found by a temperature sweep to the run's end of
+* the range, from where the nodeset of lanes.spice holds for the run's supply
 * (-20 C at 1.08 V, 27 C at 1.20 V, 100 C at 1.32 V). From 27 C at 1.32 V the
 * first operating point fell back to a transient one in some mismatch samples,
-* and three of those sweeps ended 1.2 to 1.3% low at 100 C. Both ends are
-* printed with the temperature they were read at, and the post script keeps
-* the run's own. The transient then starts every node at zero at the run's
+* and three of those sweeps ended 1.2 to 1.3% low at 100 C. The end is
+* printed with the temperature it was read at, which the post script checks.
+* The transient then starts every node at zero at the run's
 * temperature and ramps the supply over 10 us from 1 us. The op-amp input
 * difference (mV) of the regulated solution is printed beside the one at the
 * end of the transient. Their distance cancels the offset of a mismatch
 * sample, but a start-up that never lets go shifts both alike. The output
 * hold (HOLD) is printed at its highest and at the end.
-vdd vdd 0 dc {vdd} pulse(0 {vdd} 1u 10u 10u 1 2)
+* The supply is a plain DC source through the sweep and is given its ramp
+* only before the transient: where an operating point falls back to a
+* transient one, ngspice takes each source at its time-zero value, and a ramp
+* from zero there gave the solution of a dead supply (failure 34).
+vdd vdd 0 dc {vdd}
 .include lanes.spice
 .include code32.spice
 
 .control
-* one step past each end, so that no sweep has a single point
-let cold = hint_temp + 20
-let hot = 100 - hint_temp
-dc temp $&hint_temp -21 -1
-let at = "temp-sweep"[cold]
-echo "startup_reference_cold 0 $&at"
-foreach lane 0 1 2 3 4 5 6 7
-  let regulated = i(vsense$lane)[cold]*1e6
-  echo "startup_regulated_cold $lane $&regulated"
+* Only the end of the range that the run is at is solved, from the hints
+* and one step past it, so that no sweep has a single point. The run's
+* temperature is the variable that its .temp line sets.
+let run_temp = $temp
+if run_temp < 27
+  let cold = hint_temp + 20
+  dc temp $&hint_temp -21 -1
+  let at = "temp-sweep"[cold]
+  echo "startup_reference_cold 0 $&at"
+  foreach lane 0 1 2 3 4 5 6 7
+    let regulated = i(vsense$lane)[cold]*1e6
+    echo "startup_regulated_cold $lane $&regulated"
+  end
+  let inputs = (v(xdut.xbg.vb_tap)[cold] - v(xdut.xbg.va_tap)[cold])*1000
+  echo "startup_inputs_regulated_cold 0 $&inputs"
+else
+  let hot = 100 - hint_temp
+  dc temp $&hint_temp 101 1
+  let at = "temp-sweep"[hot]
+  echo "startup_reference_hot 0 $&at"
+  foreach lane 0 1 2 3 4 5 6 7
+    let regulated = i(vsense$lane)[hot]*1e6
+    echo "startup_regulated_hot $lane $&regulated"
+  end
+  let inputs = (v(xdut.xbg.vb_tap)[hot] - v(xdut.xbg.va_tap)[hot])*1000
+  echo "startup_inputs_regulated_hot 0 $&inputs"
 end
-let inputs = (v(xdut.xbg.vb_tap)[cold] - v(xdut.xbg.va_tap)[cold])*1000
-echo "startup_inputs_regulated_cold 0 $&inputs"
-* each sweep starts from the hints, not from the other sweep's far end
-reset
-dc temp $&hint_temp 101 1
-let at = "temp-sweep"[hot]
-echo "startup_reference_hot 0 $&at"
-foreach lane 0 1 2 3 4 5 6 7
-  let regulated = i(vsense$lane)[hot]*1e6
-  echo "startup_regulated_hot $lane $&regulated"
-end
-let inputs = (v(xdut.xbg.vb_tap)[hot] - v(xdut.xbg.va_tap)[hot])*1000
-echo "startup_inputs_regulated_hot 0 $&inputs"
+let top = @vdd[dc]
+alter @vdd[pulse] = [ 0 $&top 1u 10u 10u 1 2 ]
 tran 20n 31u uic
 foreach lane 0 1 2 3 4 5 6 7
   meas tran settled$lane find i(vsense$lane) at=31u

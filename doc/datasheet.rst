@@ -109,14 +109,14 @@ column names the run that gave the figures (section 9).
      - Run
    * - Output error after trim
      - -20 to 100 C, 1.08 to 1.32 V, code picked at 27 C and 1.20 V
-     - 0.32
+     - 0.23
      -
-     - 0.45
+     - 0.40
      - %
      - E+S
      - CI
    * - Output error after trim, 30 samples
-     - each sample trimmed, then powered up at the corner
+     - each sample trimmed, then powered up at the corner; previous core
      -
      - 0.77
      - 2.02
@@ -125,9 +125,9 @@ column names the run that gave the figures (section 9).
      - R4
    * - Trim step
      - 30 samples
-     - 0.68
+     - 0.70
      -
-     - 0.91
+     - 0.90
      - %
      - E+S
      - CI
@@ -135,116 +135,124 @@ column names the run that gave the figures (section 9).
      - 30 samples
      -
      -
-     - 0.19
+     - 0.21
      - LSB
      - E+S
      - CI
    * - Code at 20 uA
      - mean -3 sigma to mean +3 sigma
-     - 8.7
+     - 11.9
      -
-     - 54.4
+     - 48.1
      -
      - E+S
      - CI
    * - Output to output sigma
      - tt, 30 samples
      -
-     - 0.32
+     - 0.30
      -
      - %
      - E+S
      - CI
    * - Untrimmed mean current sigma
-     - 30 samples, code 32
-     - 2.28
-     - 2.69
-     - 3.10
+     - tt, 30 samples, code 32
+     -
+     - 1.56
+     -
      - %
      - E+S
-     - R6
+     - CI
    * - Op-amp offset sigma at the taps
-     - 30 samples
-     - 1.67
-     - 1.96
-     - 2.21
+     - tt, 30 samples
+     -
+     - 0.41
+     -
      - mV
      - E+S
-     - R6
+     - CI
    * - Line regulation
      - 1.08 to 1.32 V
-     - 0.13
+     - 0.14
      -
-     - 0.30
+     - 0.24
      - %
      - E+S
      - CI
    * - Loop phase margin
      - loop broken between AMP_OUT and VG
-     - 82.5
-     - 83.2
-     - 83.2
+     - 62.9
+     - 64.0
+     - 64.7
      - deg
      - E
      - CI
    * - Loop crossover
      - as above
-     - 76
-     - 103
-     - 150
+     - 83
+     - 111
+     - 145
      - kHz
      - E
-     - DS
+     - CI
    * - Settling after power-up
      - 20 us after a 10 us ramp, -20 and 100 C, 1.08 and 1.32 V
      -
      -
-     - 0.017
+     - 0.029
      - %
      - E+S
      - CI
    * - Power-up peak over final current
      - as above
+     - 1.08
      -
+     - 1.36
      -
-     - 5.5
+     - E+S
+     - CI
+   * - Op-amp input difference after power-up
+     - as above
+     - 0.24
      -
+     - 0.63
+     - mV
      - E+S
      - CI
    * - Start-up release over regulated current
      - loop broken at VG, -20 and 100 C, 1.08 and 1.32 V
-     - 0.43
+     - 0.49
      -
-     - 0.67
+     - 0.73
      -
      - E+S
      - CI
    * - Op-amp input difference at the release
      - as above
-     - 0.3
+     - 20.5
      -
-     - 33
+     - 32.6
      - mV
      - E+S
      - CI
    * - Quiescent current
      - tt, excluding delivered currents
      -
-     - 47.8
+     - 58.4
      -
      - uA
      - E+S
      - CI
    * - Output noise
      - 1 kHz to 10 MHz
-     - 0.137
+     - 0.114
      -
-     - 0.143
+     - 0.115
      - % rms
      - E+S
      - CI
    * - Output noise density
-     - 1 kHz / 1 MHz, tt
+     - 1 kHz / 1 MHz, tt; previous core
      -
      - 85 / 10
      -
@@ -252,7 +260,7 @@ column names the run that gave the figures (section 9).
      - S
      - DS
    * - Output headroom
-     - VDD less the voltage where the output falls 1%
+     - VDD less the voltage where the output falls 1%; previous core
      - 0.21
      - 0.24
      - 0.28
@@ -261,14 +269,14 @@ column names the run that gave the figures (section 9).
      - R2
    * - Model against transistors
      - trimmed, -20, 27 and 100 C
-     - 
-     - 0.12
-     - 0.25
+     - 0.10
+     - 0.13
+     - 0.18
      - %
      - M
      - CI
    * - Yield after trim, model dies
-     - 10,000 dies, -20, 27 and 100 C
+     - 10,000 dies, -20, 27 and 100 C; previous core
      - 100
      -
      -
@@ -276,11 +284,11 @@ column names the run that gave the figures (section 9).
      - M
      - TR
 
-Three rows miss a limit. The power-up peak reaches 5.5 times the final current
-at slow_cold and -20 C, against the project's own bound of 1.5. The op-amp
-offset sigma is 1.96 mV at tt against the 0.6 mV that the input stage was
-meant to reach. The output noise (0.14% against 0.1%) and the untrimmed sigma
-(2.69% against 2%) miss their stretch goals. Section 8 lists what stays open.
+Every row above from the CI run is met on the revised core. The output noise
+(0.114 to 0.115% against 0.1%) misses its stretch goal; section 8 lists what
+stays open. Rows marked "previous core" come from recorded runs of the core
+before its second revision (commit 97c5e19 and earlier): the records and the
+datasheet's curves have not been run on the revised core yet.
 
 6. Production trim
 ------------------
@@ -300,8 +308,8 @@ below.
 ==================================== ========= ========= ========= ===== ====
 Figure                               tt        slow_cold fast_hot  Src   Run
 ==================================== ========= ========= ========= ===== ====
-ITEST error before trim, nominal     1.10%     7.60%     11.88%    E+S   CI
-Worst output after trim, nominal     0.35%     0.13%     0.06%     E+S   CI
+ITEST error before trim, nominal     1.59%     7.21%     12.53%    E+S   CI
+Worst output after trim, nominal     0.05%     0.31%     0.25%     E+S   CI
 Worst output after trim, 30 samples  1.25%     2.02%     2.02%     E+S   R4
 Model dies before trim, p99          7.20%     12.63%    19.77%    M     TR
 Model dies after trim, p99           1.69%     1.86%     1.56%     M     TR
@@ -309,7 +317,8 @@ Model dies after trim, largest       2.41%     2.74%     2.24%     M     TR
 Model dies within 5% after trim      100%      100%      100%      M     TR
 ==================================== ========= ========= ========= ===== ====
 
-The nominal and 30-sample transistor rows are taken after a power-up at the
+The 30-sample and model rows come from the previous core (section 9). The
+nominal and 30-sample transistor rows are taken after a power-up at the
 corner's own supply and temperature. The model dies are judged at -20, 27 and
 100 C at the corner's supply, because the model has no supply term.
 
@@ -369,11 +378,10 @@ Run   Description
 ===== =========================================================================
 CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
       on a clean clone of commit 0b2820a
-R2    record compliance_sweep, commit f71fee2
-R4    record function_seeds, commit c919224
-R6    record outputs_seeds, commit d325ba7
-DS    ``make datasheet``, commit a2c71d0, nominal, no mismatch
-TR    ``make trim-report``, commit c4cc7a5
+R2    record compliance_sweep, commit f71fee2 (previous core)
+R4    record function_seeds, commit c919224 (previous core)
+DS    ``make datasheet``, commit a2c71d0, nominal, no mismatch (previous core)
+TR    ``make trim-report``, commit c4cc7a5 (previous core)
 ===== =========================================================================
 
 10. Curves
@@ -381,7 +389,9 @@ TR    ``make trim-report``, commit c4cc7a5
 
 The curves below are made by ``make datasheet`` (benches/datasheet/plot.py)
 from runs that it makes itself, and the last two by ``make trim-report`` and
-``make plot``. Each caption names its source.
+``make plot``. Each caption names its source. Figures 1 to 7 were made on the
+previous core (runs DS and TR) and have not been made again on the revised
+one; figure 8 shows the revised core.
 
 .. figure:: datasheet_temperature.png
 
@@ -422,5 +432,5 @@ from runs that it makes itself, and the last two by ``make trim-report`` and
 
 .. figure:: bandgap_layout.png
 
-   Figure 8. The drawn core, 222 x 293 um (``make plot`` from the GDS that
+   Figure 8. The drawn core, 221 x 295 um (``make plot`` from the GDS that
    ``make layout`` writes).

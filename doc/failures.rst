@@ -510,3 +510,25 @@ of the PTAT voltage. The model now subtracts the loop's offset V(VA) - V(VB),
 fitted as a straight line in temperature from the same five fit temperatures,
 and stops when the difference exceeds 5 mV, where the core does not regulate
 and no offset explains it. A core whose PTAT term is doubled is caught there.
+
+34. A dead supply in the start-up bench's fallback
+--------------------------------------------------
+
+With the planted start-up fault (the pull-down MK held on), the faults
+check of CI did not finish within signoff's hour. The start-up bench's
+supply was one source with a DC value and a ramp from zero. Every regulated
+point of the stuck core needed ngspice's transient fallback, and that
+fallback takes each source at its time-zero value: it returned the solution
+of a supply at 0 V (VG at -59 mV, every current near zero), from which the
+next point of the temperature sweep failed again, about 30 s a point over up
+to 122 points. With the source held at its DC value, the stuck core's first
+point falls back once to a true solution at 1.08 V (VG at 0.32 V, 336 uA
+from the supply, HOLD high) and the next points converge directly, up to
+about 60 C. Between 60 and 70 C the stuck core changes state (HOLD falls, VG
+rises to 0.9 V), and the fallback at that point had not finished after 20
+minutes. The start-up benches, in CI and in the records, now give the source
+its ramp by alter only before the transient, and solve only the end of the
+temperature range that the run is at. The row startup_regulated, which needs
+no operating point, is taken from a new bench, powerup, that runs the same
+ramp and solves none: the stuck core gives 188 to 275 mV there at tt in 11
+to 27 s a run (-20, 65 and 100 C, 1.08 V).

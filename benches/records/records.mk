@@ -39,7 +39,7 @@ crossings: netlist layout extracted $(VENV)/done | build/records
 	$(RECORD_STAMP)
 	rm -rf build/records_crossings
 	for corner in $(CROSSING_CORNERS); do \
-	  $(RECORD_SIM) startup loop line --corner $$corner --samples 0 \
+	  $(RECORD_SIM) startup powerup loop line --corner $$corner --samples 0 \
 	    --out build/records_crossings/$$corner/nominal; test $$? -le 1 || exit 1; \
 	  $(RECORD_SIM) trim outputs --corner $$corner --samples $(SEEDS) \
 	    --out build/records_crossings/$$corner/mismatch; test $$? -le 1 || exit 1; \

@@ -47,40 +47,39 @@ row of signoff/bandgap.toml are given below.
 
 | Row | Limit | Result over the run | Source | Status |
 |---|---|---|---|---|
-| function_typical | at most 5% | 0.35% at tt | E+S | met |
-| function_corners | at most 5% | 0.06 to 0.35% | E+S | met |
-| output_accuracy | at most 5% | 0.32 to 0.45% | E+S | met |
-| trim_step | 0.5 to 1.5% | 0.68 to 0.91% | E+S | met |
+| function_typical | at most 5% | 0.05% at tt | E+S | met |
+| function_corners | at most 5% | 0.05 to 0.31% | E+S | met |
+| output_accuracy | at most 5% | 0.23 to 0.40% | E+S | met |
+| trim_step | 0.5 to 1.5% | 0.70 to 0.90% | E+S | met |
 | trim_monotonic | 0 steps | 0 in every sample | E+S | met |
-| trim_dnl | at most 0.5 LSB | 0.02 to 0.19 LSB | E+S | met |
-| trim_range | code 2 to 61 | 8.7 to 54.4 (mean -3 sigma to mean +3 sigma) | E+S | met |
-| output_matching | at most 1% | 0.32% at tt | E+S | met |
-| line_regulation | at most 2% | 0.13 to 0.30% | E+S | met |
-| loop_phase_margin | at least 50 deg | 82.5 to 83.2 deg | E+S | met |
-| core_phase_margin | at least 50 deg | 82.5 to 83.2 deg | E | met |
-| startup_settling | at most 1% | 0.001 to 0.017% | E+S | met |
-| startup_not_stuck | at least 16 uA | 18.4 to 22.4 uA | E+S | met |
-| quiescent_current | at most 120 uA | 47.8 uA at tt | E+S | met |
-| model_agreement | at most 0.5% | 0.12 to 0.25% | M | met |
-| output_noise (stretch) | at most 0.1% | 0.137 to 0.143% | E+S | missed |
-| untrimmed_spread (stretch) | at most 0.02 | 0.0269 at tt | E+S | missed |
-| startup_regulated (project row) | at most 2 mV | 0.007 to 0.19 mV | E+S | met |
-| startup_overshoot (project row) | at most 1.5 | 1.0 to 5.5 | E+S | missed |
-| startup_release (project row) | at most 0.8 | 0.43 to 0.67 | E+S | met |
-| amp_offset (project row) | at most 0.6 mV | 1.96 mV sigma at tt | E+S | missed |
-| model_tempco (project row) | at most 50 ppm/C | 18.3 to 27.0 ppm/C | M | met |
+| trim_dnl | at most 0.5 LSB | 0.03 to 0.21 LSB | E+S | met |
+| trim_range | code 2 to 61 | 11.9 to 48.1 (mean -3 sigma to mean +3 sigma) | E+S | met |
+| output_matching | at most 1% | 0.30% at tt | E+S | met |
+| line_regulation | at most 2% | 0.14 to 0.24% | E+S | met |
+| loop_phase_margin | at least 50 deg | 62.9 to 64.7 deg | E+S | met |
+| core_phase_margin | at least 50 deg | 62.9 to 64.7 deg | E | met |
+| startup_settling | at most 1% | 0 to 0.029% | E+S | met |
+| startup_not_stuck | at least 16 uA | 18.5 to 22.5 uA | E+S | met |
+| quiescent_current | at most 120 uA | 58.4 uA at tt | E+S | met |
+| model_agreement | at most 0.5% | 0.10 to 0.18% | M | met |
+| output_noise (stretch) | at most 0.1% | 0.114 to 0.115% | E+S | missed |
+| untrimmed_spread (stretch) | at most 0.02 | 0.0156 at tt | E+S | met |
+| startup_regulated (project row) | at most 2 mV | 0.24 to 0.63 mV | E+S | met |
+| startup_overshoot (project row) | at most 1.5 | 1.08 to 1.36 | E+S | met |
+| startup_release (project row) | at most 0.8 | 0.49 to 0.73 | E+S | met |
+| startup_release_cold (project row) | 0.62 to 0.8 at -20 C | 0.71 to 0.73 | E+S | met |
+| startup_restoring (project row) | at least 3.5 mV | 20.5 to 32.6 mV | E+S | met |
+| single_state (project row) | exactly 1 crossing | 1 in every run | E+S | met |
+| amp_offset (project row) | at most 0.6 mV | 0.41 mV sigma at tt | E+S | met |
+| model_tempco (project row) | at most 50 ppm/C | 24.4 to 40.8 ppm/C | M | met |
 
 DRC, LVS and extraction of the drawn core passed in the same run, and the
 three planted faults were caught: q2_emitter_open failed LVS, startup_stuck
-failed startup_regulated, and r3_short failed model_tempco. The two missed
-project rows are listed in signoff/pending with their best figures, after
-three recorded attempts each (doc/failures.rst). signoff noted that one of
-the twelve release runs (fast_hot, -20 C, 1.32 V) reached an operating point
-of its VG sweep only through ngspice's transient fallback; its release, 0.67,
-agrees with a design-time run of the deck at that point. The restoring difference that
-the release bench prints is 0.3 to 33 mV, below 3 sigma of the op-amp offset
-at -20 C at slow_cold and at tt at 1.08 V (design failure 25). The datasheet
-is doc/datasheet.rst.
+failed startup_regulated, and r3_short failed model_tempco. signoff noted
+that the loop, release and vg_sweep benches reached some operating points
+only through ngspice's transient fallback; the release and vg_sweep benches
+print how many as fallback_points (design failure 32), and the item stays
+open in signoff/pending. The datasheet is doc/datasheet.rst.
 
 ## Blocks
 
