@@ -360,8 +360,8 @@ The items below are not met or not built, and stand in signoff/pending.
 Item                        State
 =========================== ===================================================
 Output noise (stretch)      0.11% rms, against 0.1%
-Fallback in the VG sweeps   one point of some release and VG sweeps needs
-                            ngspice's transient fallback at the release
+Fallback in the VG sweep    one point of three of the twelve VG sweeps
+                            needs ngspice's transient fallback
 Hold chatter                HOLD toggles on a slow fall through about 0.8 V
 Records on this revision    start-up, release, hold, outputs and crossings
                             records not yet run
@@ -377,7 +377,7 @@ described in doc/records.rst.
 Run   Description
 ===== =========================================================================
 CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
-      on a clean clone of commit 0b2820a
+      on a clean clone of commit 75713e6
 R2    record compliance_sweep, commit f71fee2 (previous core)
 R4    record function_seeds, commit c919224 (previous core)
 DS    ``make datasheet``, commit a2c71d0, nominal, no mismatch (previous core)

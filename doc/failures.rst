@@ -498,6 +498,24 @@ some hysteresis. Both benches print the count of such points as
 fallback_points, and the item stays open in signoff/pending. A cascode on
 QS's collector would keep QS out of saturation; it is not drawn yet.
 
+Later runs showed more of the cause. At the release, not only S falls: the
+switch that joins D1 to the op-amp output opens, and the output, which the
+benches left on a 1 Gohm load, swings from D1's level to the rail while D1
+swings the other way. The release bench now holds the op-amp output at VG by
+a 0 V source, as the closed loop does, and its three runs that fell back in
+the CI run of commit 75713e6 (tt, -20 C, 1.32 V; fast_hot, -20 C, 1.08 V;
+slow_cold, 100 C, 1.32 V) and the slow_cold run at -20 C and 1.32 V converge
+directly with the same release and restoring difference, in a fifth of the
+time. The vg_sweep bench measures the output's voltage and cannot hold it. Its
+sweep was tried with the output held and the current into VG as the figure
+(the net of the output current and MK's, whose sign changes are the closed
+loop's operating points): at slow_cold, -20 C and 1.32 V one point still fell
+back, at VG = 1.204 V, far above the release, where every current of the core
+is near zero. Swept down or up, the fallback left S there at 0.64 V instead of
+about 1.30 V, and the following points climbed back over some 10 mV: the
+fallback's point was not settled. The vg_sweep bench keeps its voltage
+figure, and its fallback stays open.
+
 33. The loop's offset in the model's PTAT term
 -----------------------------------------------
 

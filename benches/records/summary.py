@@ -144,6 +144,8 @@ TARGET_FILES = {
     "function_seeds": ["benches/macro.py", "benches/function.py", "benches/trimmed.py"],
     "trim_seeds": ["benches/trim.spice", "benches/records/post.py"],
     "outputs_seeds": ["benches/outputs.spice", "benches/post.py"],
+    "release_seeds": ["benches/release.spice", "benches/vg_sweep.spice", "benches/post.py"],
+    "hold_seeds": ["benches/records/hold_ramp.spice", "benches/records/post.py"],
     "compliance_sweep": ["benches/records/compliance.spice", "benches/records/post.py"],
 }
 
