@@ -319,13 +319,13 @@ outputs_seeds.csv, which the target writes, and the production trim report
 takes from it the sigmas of the untrimmed current, of the offset and of the
 mirror ratios.
 
-The run is listed below.
+The run on the revised core is listed below.
 
 ======== ==============================================
-Command  ``make outputs_seeds JOBS=3``
-Commit   d325ba7
-Date     2026-12-25, 20:02 UTC
-Wall     0.7 min on 3 cores
+Command  ``make outputs_seeds JOBS=7``
+Commit   75713e6
+Date     2026-12-26, 15:19 UTC
+Wall     0.4 min on 7 cores
 Result   90 of 90 runs measured
 ======== ==============================================
 
@@ -335,13 +335,17 @@ sigma/mean of the eight outputs within one sample, averaged over the samples.
 ========= ========= ============ ============= ============
 Corner    Mean      Mean sigma   Offset sigma  Output sigma
 ========= ========= ============ ============= ============
-tt        20.165 uA 2.69%        1.96 mV       0.32%
-slow_cold 18.403 uA 2.28%        1.67 mV       0.36%
-fast_hot  22.351 uA 3.10%        2.21 mV       0.28%
+tt        20.397 uA 1.56%        0.405 mV      0.30%
+slow_cold 18.564 uA 1.47%        0.410 mV      0.33%
+fast_hot  22.557 uA 1.75%        0.403 mV      0.26%
 ========= ========= ============ ============= ============
 
-The tt figures repeat those of the sign-off run (untrimmed_spread 2.69%,
-amp_offset 1.96 mV, output_matching 0.32%), as they must with the same seeds.
+The tt figures repeat those of the sign-off run of the same commit
+(untrimmed_spread 1.56%, amp_offset 0.405 mV, output_matching 0.30%), as they
+must with the same seeds. On the previous core (commit d325ba7, 3 cores,
+0.7 min) the same run gave a mean sigma of 2.69, 2.28 and 3.10% and an offset
+sigma of 1.96, 1.67 and 2.21 mV at tt, slow_cold and fast_hot. The trim
+report (section 8) has not been run again with the new file.
 
 7. Leaf schematics against their typed-out netlists
 ---------------------------------------------------
@@ -463,3 +467,32 @@ section 4) gave a worst error of 1.25% at tt, 2.02% at slow_cold and 3.64% at
 fast_hot after trim, each taken after a power-up at the corner's own supply
 and temperature. That bench includes the supply and the power-up, which the
 model leaves out, and its fast_hot worst is above the model's largest die.
+
+10. Output hold on a slow supply ramp
+-------------------------------------
+
+The hold_ramp deck raises the supply from 0 to the corner's 1.08 V over 200 us
+at slow_cold (-20 C) and holds it for 100 us, with the lanes loaded as in CI. The
+post script reads the supply at which HOLD falls through half the supply for
+the last time on the way up, the highest HOLD level on the plateau from 221 to
+301 us, and the settled lane current. It runs over 30 samples.
+
+======== ==============================================
+Command  ``make hold_seeds JOBS=1``
+Commit   b60a6bd
+Date     2026-12-26, 15:32 UTC
+Wall     12.9 min on 1 core, beside other runs
+Result   30 of 30 runs measured
+======== ==============================================
+
+========= ======= ================ ============= =================== ===============
+Corner    Samples Highest release  Mean release  Highest plateau     Least settled
+========= ======= ================ ============= =================== ===============
+slow_cold 30      0.844 V          0.835 V       0.000 V (1.5 uV)    18.03 uA
+========= ======= ================ ============= =================== ===============
+
+The hold lets go at 0.827 to 0.844 V in every sample, below the 1.05 V that
+the plan asks for at slow_cold and -20 C, and stays down on the plateau, so it
+never drops the outputs in regulation. A supply that falls slowly through
+about 0.8 V makes HOLD toggle (design failure 30); this record does not test
+a falling supply.
