@@ -21,13 +21,17 @@ vdd vdd 0 dc {vdd}
 .include code32.spice
 
 .control
-* Only the end of the range that the run is at is solved, from the hints
-* and one step past it, so that no sweep has a single point. The run's
-* temperature is the variable that its .temp line sets.
+* Only the end of the range that the run is at is solved, from one step on
+* the far side of the hints to one step past the end. The point kept is never
+* the sweep's first: where the first point falls back to a transient
+* operating point, that one is 10 us of transient and not settled (failure
+* 34), and the next point solves it again from there. The run's temperature
+* is the variable that its .temp line sets.
 let run_temp = $temp
 if run_temp < 27
-  let cold = hint_temp + 20
-  dc temp $&hint_temp -21 -1
+  let start = hint_temp + 1
+  let cold = start + 20
+  dc temp $&start -21 -1
   let at = "temp-sweep"[cold]
   echo "startup_reference_cold 0 $&at"
   foreach lane 0 1 2 3 4 5 6 7
@@ -37,8 +41,9 @@ if run_temp < 27
   let inputs = (v(xdut.xbg.vb_tap)[cold] - v(xdut.xbg.va_tap)[cold])*1000
   echo "startup_inputs_regulated_cold 0 $&inputs"
 else
-  let hot = 100 - hint_temp
-  dc temp $&hint_temp 101 1
+  let start = hint_temp - 1
+  let hot = 100 - start
+  dc temp $&start 101 1
   let at = "temp-sweep"[hot]
   echo "startup_reference_hot 0 $&at"
   foreach lane 0 1 2 3 4 5 6 7

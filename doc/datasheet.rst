@@ -276,7 +276,7 @@ column names the run that gave the figures (section 9).
      - M
      - CI
    * - Yield after trim, model dies
-     - 10,000 dies, -20, 27 and 100 C; previous core
+     - 10,000 dies, -20, 27 and 100 C
      - 100
      -
      -
@@ -287,8 +287,8 @@ column names the run that gave the figures (section 9).
 Every row above from the CI run is met on the revised core. The output noise
 (0.114 to 0.115% against 0.1%) misses its stretch goal; section 8 lists what
 stays open. Rows marked "previous core" come from recorded runs of the core
-before its second revision (commit 97c5e19 and earlier): the records and the
-datasheet's curves have not been run on the revised core yet.
+before its second revision (commit 97c5e19 and earlier): those records and
+the datasheet's curves have not been run on the revised core yet.
 
 6. Production trim
 ------------------
@@ -311,21 +311,21 @@ Figure                               tt        slow_cold fast_hot  Src   Run
 ITEST error before trim, nominal     1.59%     7.21%     12.53%    E+S   CI
 Worst output after trim, nominal     0.05%     0.31%     0.25%     E+S   CI
 Worst output after trim, 30 samples  1.25%     2.02%     2.02%     E+S   R4
-Model dies before trim, p99          7.20%     12.63%    19.77%    M     TR
-Model dies after trim, p99           1.69%     1.86%     1.56%     M     TR
-Model dies after trim, largest       2.41%     2.74%     2.24%     M     TR
+Model dies before trim, p99          5.80%     11.30%    17.65%    M     TR
+Model dies after trim, p99           1.69%     1.85%     1.55%     M     TR
+Model dies after trim, largest       2.34%     2.40%     2.18%     M     TR
 Model dies within 5% after trim      100%      100%      100%      M     TR
 ==================================== ========= ========= ========= ===== ====
 
-The 30-sample and model rows come from the previous core (section 9). The
+The 30-sample transistor row comes from the previous core (section 9). The
 nominal and 30-sample transistor rows are taken after a power-up at the
 corner's own supply and temperature. The model dies are judged at -20, 27 and
 100 C at the corner's supply, because the model has no supply term.
 
 Before trim, the process corners of the rppd sheet resistance and mismatch
-put the outputs up to 24% from 20 uA. After trim what remains is half a step,
-the drift over temperature that a one-point trim cannot remove, and the
-mismatch of each output against ITEST. Figure 7 shows the error of the model
+put the outputs up to 21% from 20 uA (model dies, run TR). After trim what
+remains is half a step, the drift over temperature that a one-point trim
+cannot remove, and the mismatch of each output against ITEST. Figure 7 shows the error of the model
 dies before and after trim.
 
 7. Application information
@@ -381,7 +381,7 @@ CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/ru
 R2    record compliance_sweep, commit f71fee2 (previous core)
 R4    record function_seeds, commit c919224 (previous core)
 DS    ``make datasheet``, commit a2c71d0, nominal, no mismatch (previous core)
-TR    ``make trim-report``, commit c4cc7a5 (previous core)
+TR    ``make trim-report``, commit f359824
 ===== =========================================================================
 
 10. Curves
@@ -389,9 +389,9 @@ TR    ``make trim-report``, commit c4cc7a5 (previous core)
 
 The curves below are made by ``make datasheet`` (benches/datasheet/plot.py)
 from runs that it makes itself, and the last two by ``make trim-report`` and
-``make plot``. Each caption names its source. Figures 1 to 7 were made on the
-previous core (runs DS and TR) and have not been made again on the revised
-one; figure 8 shows the revised core.
+``make plot``. Each caption names its source. Figures 1 to 6 were made on the
+previous core (run DS) and have not been made again on the revised one;
+figures 7 and 8 show the revised core.
 
 .. figure:: datasheet_temperature.png
 

@@ -550,3 +550,12 @@ temperature range that the run is at. The row startup_regulated, which needs
 no operating point, is taken from a new bench, powerup, that runs the same
 ramp and solves none: the stuck core gives 188 to 275 mV there at tt in 11
 to 27 s a run (-20, 65 and 100 C, 1.08 V).
+
+The first startup_seeds record on this bench (commit 75713e6) showed the
+fallback's other fault: at slow_cold, 100 C and 1.32 V, 13 of 30 samples
+took the fallback at the first point of the sweep, which was the kept point
+there (the hints stand for 100 C at 1.32 V), and 7 of them missed 1% against
+a regulated point 0.8 to 1.3% low: 10 us of transient had not settled. The
+sweep now starts one step on the far side of the hints, so that the kept
+point is solved by Newton from the point before it; seed 9, which missed by
+1.30%, then reads 18.416 uA regulated against 18.414 uA settled.

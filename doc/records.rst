@@ -422,25 +422,29 @@ these figures hold at each corner's supply and leave out line regulation
 The run is listed below.
 
 ======== ==============================================
-Command  ``make trim-report JOBS=3``
-Commit   c4cc7a5
-Date     2026-12-25, 20:59 UTC
-Wall     about 4 min on 3 cores
+Command  ``make trim-report JOBS=1``
+Commit   f359824
+Date     2026-12-26, 16:01 UTC
+Wall     6.3 min on 1 core, beside other runs
 Result   every die within 5% after trim at every corner
 ======== ==============================================
+
+The offset, gain and mirror sigmas come from the outputs_seeds run of the
+revised core (section 6, commit 75713e6); the bit weights from the trim_seeds
+run of commit f71fee2 (section 5), whose trim array is the same schematic.
 
 The sigmas that each corner's dies were drawn with are given below. The
 offset slope is the change of the mean current per mV of tap offset, fitted
 over the 30 seeds and, beside it, that of the model's own V_OS / R3 term. The
-seeds show about a quarter more than the model. The reason was not looked
-into, and the dies use the model's own term.
+seeds show a quarter to two fifths more than the model. The reason was not
+looked into, and the dies use the model's own term.
 
 ========= ========== ======= ========= =========== =========== ================
 Corner    Offset     Gain    Mirror    Seed slope  Model slope Bit sigma, max
 ========= ========== ======= ========= =========== =========== ================
-tt        2.42 mV    1.52%   0.32%     1.14%/mV    0.90%/mV    0.034 LSB
-slow_cold 2.05 mV    1.32%   0.36%     1.12%/mV    0.89%/mV    0.039 LSB
-fast_hot  2.71 mV    1.86%   0.28%     1.13%/mV    0.90%/mV    0.029 LSB
+tt        0.499 mV   1.53%   0.30%     1.16%/mV    0.89%/mV    0.034 LSB
+slow_cold 0.505 mV   1.43%   0.33%     1.10%/mV    0.89%/mV    0.039 LSB
+fast_hot  0.496 mV   1.72%   0.26%     1.25%/mV    0.90%/mV    0.029 LSB
 ========= ========== ======= ========= =========== =========== ================
 
 The worst output error over -20, 27 and 100 C is summarised below as
@@ -449,22 +453,24 @@ percentiles over the dies.
 ========= ====== ====== ====== ====== ====== ====== ========
 Corner    Trim   p50    p90    p99    p99.9  Max    Yield 5%
 ========= ====== ====== ====== ====== ====== ====== ========
-tt        before 2.26%  4.80%  7.20%  9.40%  10.54% 91.3%
-tt        after  0.78%  1.26%  1.69%  2.02%  2.41%  100%
-slow_cold before 8.38%  10.72% 12.63% 13.95% 15.16% 3.3%
-slow_cold after  0.89%  1.40%  1.86%  2.19%  2.74%  100%
-fast_hot  before 12.55% 16.56% 19.77% 21.59% 23.66% 0.6%
-fast_hot  after  0.72%  1.17%  1.56%  1.84%  2.24%  100%
+tt        before 2.13%  4.11%  5.80%  7.21%  7.96%  96.7%
+tt        after  0.79%  1.28%  1.69%  1.99%  2.34%  100%
+slow_cold before 8.08%  9.84%  11.30% 12.27% 12.73% 1.0%
+slow_cold after  0.88%  1.42%  1.85%  2.14%  2.40%  100%
+fast_hot  before 13.03% 15.60% 17.65% 19.15% 20.52% 0.0%
+fast_hot  after  0.70%  1.14%  1.55%  1.76%  2.18%  100%
 ========= ====== ====== ====== ====== ====== ====== ========
 
 Each percentile is the worst of the three temperatures, and the yield counts
 the dies whose eight outputs are within 5% at all three. The trimmed codes run
-from 20 to 42 at tt, 33 to 53 at slow_cold and 8 to 32 at fast_hot, inside
-the 0 to 63 of the array. The histogram is doc/trim_report.png.
+from 23 to 39 at tt, 34 to 50 at slow_cold and 10 to 25 at fast_hot, inside
+the 0 to 63 of the array. The histogram is doc/trim_report.png. On the
+previous core (commit c4cc7a5, offset sigma 2.05 to 2.71 mV) the dies reached
+2.24 to 2.74% after trim and 10.5 to 23.7% before.
 
-The same procedure on the transistors over the same 30 seeds (function_seeds,
-section 4) gave a worst error of 1.25% at tt, 2.02% at slow_cold and 3.64% at
-fast_hot after trim, each taken after a power-up at the corner's own supply
+The same procedure on the transistors over the same 30 seeds on the previous
+core (function_seeds, section 4) gave a worst error of 1.25% at tt, 2.02% at
+slow_cold and 3.64% at fast_hot after trim, each taken after a power-up at the corner's own supply
 and temperature. That bench includes the supply and the power-up, which the
 model leaves out, and its fast_hot worst is above the model's largest die.
 
