@@ -28,12 +28,10 @@ rlane7 o7 lanes 1
 rforce itest forced 100
 vforce forced 0 0.6
 
-* The op-amp output is held at VG, as the closed loop holds it, and its
-* current goes into the VG source. Left on a 1 Gohm load, the output, D1 and
-* S all jumped at the release, and that point needed ngspice's transient
-* fallback in three of twelve CI runs; held at VG, the same runs converge
-* directly and give the same release and restoring difference (failure 32).
-vamp amp vg 0
+* The op-amp output drives nothing but its own load. Held at VG instead, it
+* removed the fallback at the release in the nominal runs but gave more of
+* them, some far from the release, over 30 mismatch seeds (failure 32).
+ramp amp 0 1g
 vvg vg 0 {vdd-0.1}
 .csparam top = {vdd-0.1}
 .csparam bottom = {vdd-0.8}

@@ -360,8 +360,8 @@ The items below are not met or not built, and stand in signoff/pending.
 Item                        State
 =========================== ===================================================
 Output noise (stretch)      0.11% rms, against 0.1%
-Fallback in the VG sweep    one point of three of the twelve VG sweeps
-                            needs ngspice's transient fallback
+Fallback in the VG sweeps   one point of some release and VG sweeps needs
+                            ngspice's transient fallback at the release
 Hold chatter                HOLD toggles on a slow fall through about 0.8 V
 Records on this revision    start-up, release, hold, outputs and crossings
                             records not yet run

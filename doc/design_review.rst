@@ -294,8 +294,7 @@ and what this revision did about it.
      - major
      - Eighteen hints, fitted to the regulated state of the extracted core
        (failure 31); the loop-broken VG sweep shows one state. The release
-       bench holds the op-amp output at VG and converges directly; the VG
-       sweep still falls back at one point in three of twelve CI runs
+       and VG sweeps still fall back at the start-up's release in some runs
        (failure 32). The start-up bench's reference sweep no longer falls
        back to a dead supply (failure 34).
      - single_state (vg_sweep bench); fallback_points of the release and

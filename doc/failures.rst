@@ -500,21 +500,24 @@ QS's collector would keep QS out of saturation; it is not drawn yet.
 
 Later runs showed more of the cause. At the release, not only S falls: the
 switch that joins D1 to the op-amp output opens, and the output, which the
-benches left on a 1 Gohm load, swings from D1's level to the rail while D1
-swings the other way. The release bench now holds the op-amp output at VG by
-a 0 V source, as the closed loop does, and its three runs that fell back in
-the CI run of commit 75713e6 (tt, -20 C, 1.32 V; fast_hot, -20 C, 1.08 V;
-slow_cold, 100 C, 1.32 V) and the slow_cold run at -20 C and 1.32 V converge
-directly with the same release and restoring difference, in a fifth of the
-time. The vg_sweep bench measures the output's voltage and cannot hold it. Its
-sweep was tried with the output held and the current into VG as the figure
-(the net of the output current and MK's, whose sign changes are the closed
-loop's operating points): at slow_cold, -20 C and 1.32 V one point still fell
-back, at VG = 1.204 V, far above the release, where every current of the core
-is near zero. Swept down or up, the fallback left S there at 0.64 V instead of
-about 1.30 V, and the following points climbed back over some 10 mV: the
-fallback's point was not settled. The vg_sweep bench keeps its voltage
-figure, and its fallback stays open.
+benches leave on a 1 Gohm load, swings from D1's level to the rail while D1
+swings the other way. Held at VG by a 0 V source, as the closed loop holds
+it, the release bench's three runs that fell back in the CI run of commit
+75713e6 (tt, -20 C, 1.32 V; fast_hot, -20 C, 1.08 V; slow_cold, 100 C,
+1.32 V) converged directly with the same release and restoring difference,
+in a fifth of the time. Over 30 mismatch seeds (record release_seeds, commit
+b60a6bd) it did worse: 15 of 120 runs fell back, 9 of them at slow_cold,
+-20 C and 1.32 V, and 5 of those read a release near zero, because the
+fallback came near the top of the sweep, where every current of the core is
+near zero, and left S unsettled below VDD/2. Two of those seeds, run again
+with the output on its 1 Gohm load, converged directly and read 0.72. The
+release bench keeps the 1 Gohm load. The vg_sweep bench was tried the same
+way, with the output held and the current into VG as the figure (the net of
+the output current and MK's, whose sign changes are the closed loop's
+operating points): at slow_cold, -20 C and 1.32 V one point fell back, at
+VG = 1.204 V, and left S at 0.64 V instead of about 1.30 V, from where the
+next points climbed back over some 10 mV. Both benches keep their first
+form, and the fallback stays open.
 
 33. The loop's offset in the model's PTAT term
 -----------------------------------------------
