@@ -363,8 +363,11 @@ Output noise (stretch)      0.11% rms, against 0.1%
 Fallback in the VG sweeps   one point of some release and VG sweeps needs
                             ngspice's transient fallback at the release
 Hold chatter                HOLD toggles on a slow fall through about 0.8 V
-Records on this revision    start-up, release, hold, outputs and crossings
-                            records not yet run
+Slow ramp overshoot         one sample of 30 reaches 1.56 times its current on
+                            a 1 ms ramp at tt and 100 C, against 1.5
+Trim deck at ff_wcs_hot_low codes need gmin stepping and some fall back
+Records on this revision    function, trim, compliance and crossings records
+                            and the curves not yet run on the revised core
 =========================== ===================================================
 
 9. Runs

@@ -15,8 +15,8 @@ compares netlists, and section 8 comes from the error model (M).
 
 The core's second revision (a new error amplifier, start-up and output hold)
 was recorded with outputs_seeds (section 6), startup_seeds (section 3),
-hold_seeds (section 10), release_seeds (section 9), crossings (section 1) and
-the trim report (section 8), each naming its commit. Sections 2, 4, 5 and 7
+hold_seeds (section 10), release_seeds (section 9), a part of crossings
+(section 1) and the trim report (section 8), each naming its commit. Sections 2, 4, 5 and 7
 and the parts of other sections that name an older commit come from the
 previous revision and have not been run again on the revised core.
 
@@ -69,7 +69,7 @@ fs             fs      typ      1.20 V  27 C
 
 The sf and fs corners are run at 27 C and 1.20 V only.
 
-The full run is listed below.
+The last full run, on the previous core, is listed below.
 
 ======== ==============================================
 Command  ``make crossings JOBS=8``
@@ -116,6 +116,38 @@ hints of the lane deck pair 1.08 V with -20 C, and this crossing runs 1.08 V
 at 100 C: every code of every sample there needs gmin stepping. The trim deck
 still starts each code from those hints, so this stays an open item of the
 bench (signoff/pending, crossings_trim_fallback).
+
+On the revised core the target was started on commit 22fff8a (2026-12-26,
+16:38 UTC, ``make crossings JOBS=8``) and stopped by hand after 22.5 min,
+inside the trim deck's mismatch runs at ff_wcs_hot_low, so that other records
+and CI could run; it wrote no summary, and sf and fs were not reached. The
+figures below are read from the rows that ``signoff sim`` printed for the
+parts that finished.
+
+================= ============ =========== ============== ==============
+Row               Limit        ss_bcs_cold ff_bcs_hot_low ff_wcs_hot_low
+================= ============ =========== ============== ==============
+line_regulation   <= 2 %       0.196       0.243          0.206
+loop_phase_margin >= 50 deg    60.7        62.2           66.5
+startup_settling  <= 1 %       0.0045      0.0027         0.0183
+startup_not_stuck >= 16 uA     22.39       22.42          18.55
+startup_regulated <= 2 mV      0.659       0.634          0.547
+startup_overshoot <= 1.5       1.28        1.28           1.43
+trim_step         0.5 to 1.5 % 0.847       0.837          not reached
+trim_monotonic    0 steps      0           0              not reached
+trim_dnl          <= 0.5 LSB   0.193       0.155          not reached
+trim_range        code 2 to 61 12.1        11.9           not reached
+output_matching   <= 1 %       0.309       0.259          not reached
+amp_offset        <= 0.6 mV    0.404       0.410          not reached
+untrimmed_spread  <= 0.02      0.0144      0.0176         not reached
+================= ============ =========== ============== ==============
+
+Every row that ran is met, startup_overshoot and amp_offset among them, and
+every trim sample at ss_bcs_cold and ff_bcs_hot_low gave its figures without a
+transient operating point. At ff_wcs_hot_low each code of the trim deck still
+needed gmin stepping, the first sample had taken the transient fallback at 5
+of its first 50 codes, and the runs took over 12 minutes each, so
+crossings_trim_fallback stays open.
 
 An earlier run of this target on commit f71fee2 (2026-12-25, with the shorter
 replica resistor and a trim post script that accepted transient operating
@@ -221,7 +253,22 @@ transient fallback, which had not settled, and the misses are among them
 (design failure 34). The bench now keeps a point solved after the first; the
 30 samples of that point, run again on the mended bench, are listed below.
 
-PLACEHOLDER_STARTUP_CHECK
+======== ==========================================================
+Command  ``signoff sim benches/records/records.toml -j 1 startup_10us
+         --corner slow_cold --at temp=100 --at vdd=1.32 --samples 30
+         --out build/records_startup_check``
+Commit   22fff8a
+Date     2026-12-26, 16:31 UTC
+Wall     20.0 min on 1 core, beside other runs
+Result   30 samples judged, 0 miss 1%
+======== ==========================================================
+
+In 8 of the 30 samples the first point of the sweep (99 C) fell back; the
+kept point at 100 C was solved from it in every sample. The worst error is
+0.25% (seed 15), the least settled current 18.03 uA and the highest peak
+1.35; seed 9 reads 0.01%. This run is not a make target: it repeats one
+point of startup_seeds with that target's configuration, and the summary
+script was not run on it (the figures above are read from its post logs).
 
 The peaks stay within the 1.5 of startup_overshoot on the 10 us and 1 us
 ramps and through the dip to 0.5 V (1.40 at most). On the 1 ms ramp at 100 C
@@ -476,6 +523,55 @@ core (function_seeds, section 4) gave a worst error of 1.25% at tt, 2.02% at
 slow_cold and 3.64% at fast_hot after trim, each taken after a power-up at the corner's own supply
 and temperature. That bench includes the supply and the power-up, which the
 model leaves out, and its fast_hot worst is above the model's largest die.
+
+9. Start-up release and one state over mismatch seeds
+-----------------------------------------------------
+
+The release bench (the loop broken at VG, swept from VDD - 0.1 V down
+through the regulated point) and the vg_sweep bench (the op-amp output
+against VG from VDD - 0.05 V to 0.1 V) run over 30 samples at slow_cold and
+fast_hot, at -20 C, where the diodes conduct least, and at 1.08 and 1.32 V.
+The summary gives the mean and sigma of the release as a share of the
+regulated current, the least restoring difference at the release, and the
+samples whose VG sweep crosses the regulated point once.
+
+======== ==============================================
+Command  ``make release_seeds JOBS=8``
+Commit   bc24dc4
+Date     2026-12-26, 17:01 UTC
+Wall     15.0 min on 8 cores
+Result   239 of 240 runs measured; the target ended with
+         an error for the run without a figure
+======== ==============================================
+
+========= ====== ====== ======= ====== ============== ============== ==================
+Corner    Temp   Supply Release Sigma  Mean -3 sigma  Mean +3 sigma  Least restoring
+========= ====== ====== ======= ====== ============== ============== ==================
+slow_cold -20 C  1.08 V 0.717   0.019  0.661          0.773          18.99 mV
+slow_cold -20 C  1.32 V 0.703   0.134  0.300          1.105          0.005 mV
+fast_hot  -20 C  1.08 V 0.714   0.018  0.660          0.768          19.10 mV
+fast_hot  -20 C  1.32 V 0.722   0.019  0.665          0.779          18.44 mV
+========= ====== ====== ======= ====== ============== ============== ==================
+
+Three of the 120 release runs reached a point of their sweep through the
+transient fallback (two at slow_cold and 1.08 V, one at slow_cold and 1.32 V).
+The last of them, seed 1, read a release of 0.000006 with 0.005 mV of
+restoring difference: the fallback came near the top of the sweep, where
+every current of the core is near zero, and left S below VDD/2 there, so the
+figure is the bench's, not the start-up's (design failure 32). Without seed 1
+the 29 samples at slow_cold and 1.32 V give 0.727 with a sigma of 0.020
+(mean -3 sigma 0.667, mean +3 sigma 0.787) and at least 18.12 mV, so every
+pair of corner and supply lies within 0.62 to 0.80 at 3 sigma with 16 mV or
+more of restoring difference, against the 3.5 mV of startup_restoring. Every
+VG sweep that gave a figure crosses the regulated point once (119 of 119).
+The vg_sweep run of seed 23 at slow_cold and 1.32 V gave none: its transient
+fallback failed with a time step too small in an npn13G2 at VG = 0.172 V,
+near the bottom of the sweep.
+
+The same target on commit b60a6bd (16:23 UTC, 15.3 min), with the op-amp
+output held at VG in the release bench, had 15 of 120 release runs fall back
+and 5 of them read a release near zero, all at slow_cold and 1.32 V; the
+bench was put back to its 1 Gohm load (design failure 32).
 
 10. Output hold on a slow supply ramp
 -------------------------------------
