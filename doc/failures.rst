@@ -561,4 +561,7 @@ there (the hints stand for 100 C at 1.32 V), and 7 of them missed 1% against
 a regulated point 0.8 to 1.3% low: 10 us of transient had not settled. The
 sweep now starts one step on the far side of the hints, so that the kept
 point is solved by Newton from the point before it; seed 9, which missed by
-1.30%, then reads 18.416 uA regulated against 18.414 uA settled.
+1.30%, then reads 18.416 uA regulated against 18.414 uA settled. In the CI
+run of commit 0231fea the new first point (101 C) of the slow_cold sweep at
+-20 C and 1.32 V fell back where the old first point (100 C) had converged
+directly; the point kept, 121 steps later, settles within 0.013%.
