@@ -112,7 +112,7 @@ datasheet: netlist layout extracted $(VENV)/done
 	rm -rf build/datasheet
 	$(DATASHEET_PLOT) stamp build/datasheet
 	$(DATASHEET_SIM) sweeps trim_curve --corner $(DATASHEET_CORNERS) --out build/datasheet/corners
-	$(DATASHEET_SIM) powerup --corner tt --at temp=-20,100 --at vdd=1.08,1.32 --out build/datasheet/powerup
+	$(DATASHEET_SIM) powerup_wave --corner tt --at temp=-20,100 --at vdd=1.08,1.32 --out build/datasheet/powerup
 	$(DATASHEET_SIM) noise_extracted --corner tt --out build/datasheet/noise_extracted
 	$(DATASHEET_SIM) noise_schematic --corner tt --schematic --out build/datasheet/noise_schematic
 	signoff sim signoff/bandgap.toml -j 2 loop --corner $(DATASHEET_CORNERS) --out build/datasheet/core_loop; \

@@ -309,7 +309,7 @@ def trim_curve(folder):
 
 def powerup_curve(folder):
     figure, (current_axis, supply_axis) = new_figure(rows=2, height=4.2, shared=True)
-    bench_folder = folder / "powerup" / "spec" / "powerup"
+    bench_folder = folder / "powerup" / "spec" / "powerup_wave"
     runs = {}
     for where in sorted(bench_folder.glob("tt_temp_*_vdd_*")):
         runs[run_point(where / "run.sp")] = where
@@ -344,7 +344,7 @@ def powerup_curve(folder):
     figure.subplots_adjust(hspace=0.1)
     return figure, {
         "title": "Power-up transient",
-        "runs": f"bench powerup of {CONFIG} at tt with --at temp=-20,100 --at vdd=1.08,1.32, "
+        "runs": f"bench powerup_wave of {CONFIG} at tt with --at temp=-20,100 --at vdd=1.08,1.32, "
                 "out folder build/datasheet/powerup",
         "source": "E+S",
         "conditions": "code 32, every node at zero, VDD ramped from 1 us to 11 us, lane 0 current through "
