@@ -565,3 +565,16 @@ point is solved by Newton from the point before it; seed 9, which missed by
 run of commit 0231fea the new first point (101 C) of the slow_cold sweep at
 -20 C and 1.32 V fell back where the old first point (100 C) had converged
 directly; the point kept, 121 steps later, settles within 0.013%.
+
+35. The datasheet's sweeps at fast_hot on the revised core
+----------------------------------------------------------
+
+``make datasheet`` on commit c965004 (with its power-up bench renamed from
+the one before it) stopped at the fast_hot run of the sweeps bench: the
+operating point that starts its temperature sweeps, at 27 C, failed, and
+ngspice's transient fallback then failed too, with a time step too small in
+an npn13G2 of the core. The sweeps start every supply's temperature sweeps
+at 27 C, while the lane deck's hints at fast_hot's 1.32 V stand for 100 C.
+The tt and slow_cold sweeps and the trim curves at all three corners ran.
+The curves of the datasheet therefore still come from the previous core;
+the sweeps have not been mended yet (signoff/pending, records_revised_core).
