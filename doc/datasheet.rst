@@ -380,7 +380,7 @@ described in doc/records.rst.
 Run   Description
 ===== =========================================================================
 CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
-      on a clean clone of commit 0231fea
+      on a clean clone of commit cda8b3c
 R2    record compliance_sweep, commit f71fee2 (previous core)
 R4    record function_seeds, commit c919224 (previous core)
 DS    ``make datasheet``, commit a2c71d0, nominal, no mismatch (previous core)
