@@ -578,3 +578,15 @@ at 27 C, while the lane deck's hints at fast_hot's 1.32 V stand for 100 C.
 The tt and slow_cold sweeps and the trim curves at all three corners ran.
 The curves of the datasheet therefore still come from the previous core;
 the sweeps have not been mended yet (signoff/pending, records_revised_core).
+
+36. Overshoot of one sample on a slow supply ramp
+-------------------------------------------------
+
+The startup_seeds record of commit 75713e6 shows seed 29 at tt and 100 C
+reaching 1.56 times its regulated current on the 1 ms ramp at 1.08 V, and
+1.502 at 1.32 V, against the 1.5 that the 10 us ramp is held to in CI; the
+next highest sample at 1.08 V reaches 1.40. The peak comes at 728 us, at a
+supply of about 0.79 V on the way up, below the operating range, where the
+output hold of this sample has let go before the loop holds its current.
+Why this one sample reaches so far above the others was not looked into. No
+fix has been made; the item stands in signoff/pending (slow_ramp_overshoot).
