@@ -32,15 +32,32 @@ vforce forced 0 0.6
 * removed the fallback at the release in the nominal runs but gave more of
 * them, some far from the release, over 30 mismatch seeds (failure 32).
 ramp amp 0 1g
-vvg vg 0 {vdd-0.1}
+vvg vg 0 dc {vdd-0.1}
 .csparam top = {vdd-0.1}
-.csparam bottom = {vdd-0.8}
+.csparam probe_end = {vdd-0.65}
 
 * Swept the other way, from the regulated side towards off, the release read
 * up to 0.04 lower at 1.32 V: S has some hysteresis. The start-up releases as
 * the loop current rises, so the sweep runs that way.
+* The DC sweep ends 40 mV past the regulated point, where the core carries
+* about a fifth more than its regulated current. Run on to 0.8 V below VDD,
+* it reached two to seven times that current, and there single points fell
+* back to a transient operating point in 3 of 12 CI runs (failure 37). A
+* ramp of VG in time, 1 mV/us down to 0.65 V below VDD, finds the regulated
+* point first, within a few mV: the taps follow VG within a microsecond.
 .control
-dc vvg $&top $&bottom -1m
+let probe_stop = 1u + (top - probe_end)/1k
+alter @vvg[pwl] = [ 0 $&top 1u $&top $&probe_stop $&probe_end ]
+tran 1u $&probe_stop 0 2u
+let taps = v(xbg.vb_tap) - v(xbg.va_tap)
+meas tran probe_vg find v(vg) when taps=0 cross=last
+let bottom = probe_vg - 0.04
+echo "release_sweep_end 0 $&bottom"
+set bottom = $&bottom
+* The circuit is read again, so that the DC sweep starts from nothing and not
+* from the end of the ramp, where the core is far past regulation.
+reset
+dc vvg $&top $bottom -1m
 let taps = v(xbg.vb_tap) - v(xbg.va_tap)
 let itest = i(vforce)*1e6
 let half = v(vdd)/2

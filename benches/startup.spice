@@ -1,12 +1,9 @@
 * startup.spice   supply ramp against the regulated operating point
 
-* The regulated solution is found by a temperature sweep to the run's end of
-* the range, from where the nodeset of lanes.spice holds for the run's supply
-* (-20 C at 1.08 V, 27 C at 1.20 V, 100 C at 1.32 V). From 27 C at 1.32 V the
-* first operating point fell back to a transient one in some mismatch samples,
-* and three of those sweeps ended 1.2 to 1.3% low at 100 C. The end is
-* printed with the temperature it was read at, which the post script checks.
-* The transient then starts every node at zero at the run's
+* The regulated solution is found as startup_reference.spice says. From
+* 27 C at 1.32 V the first operating point had fallen back to a transient one
+* in some mismatch samples, and three of those sweeps ended 1.2 to 1.3% low at
+* 100 C. The transient then starts every node at zero at the run's
 * temperature and ramps the supply over 10 us from 1 us. The op-amp input
 * difference (mV) of the regulated solution is printed beside the one at the
 * end of the transient. Their distance cancels the offset of a mismatch
@@ -20,39 +17,9 @@ vdd vdd 0 dc {vdd}
 .include lanes.spice
 .include code32.spice
 
+.include startup_reference.spice
+
 .control
-* Only the end of the range that the run is at is solved, from one step on
-* the far side of the hints to one step past the end. The point kept is never
-* the sweep's first: where the first point falls back to a transient
-* operating point, that one is 10 us of transient and not settled (failure
-* 34), and the next point solves it again from there. The run's temperature
-* is the variable that its .temp line sets.
-let run_temp = $temp
-if run_temp < 27
-  let start = hint_temp + 1
-  let cold = start + 20
-  dc temp $&start -21 -1
-  let at = "temp-sweep"[cold]
-  echo "startup_reference_cold 0 $&at"
-  foreach lane 0 1 2 3 4 5 6 7
-    let regulated = i(vsense$lane)[cold]*1e6
-    echo "startup_regulated_cold $lane $&regulated"
-  end
-  let inputs = (v(xdut.xbg.vb_tap)[cold] - v(xdut.xbg.va_tap)[cold])*1000
-  echo "startup_inputs_regulated_cold 0 $&inputs"
-else
-  let start = hint_temp - 1
-  let hot = 100 - start
-  dc temp $&start 101 1
-  let at = "temp-sweep"[hot]
-  echo "startup_reference_hot 0 $&at"
-  foreach lane 0 1 2 3 4 5 6 7
-    let regulated = i(vsense$lane)[hot]*1e6
-    echo "startup_regulated_hot $lane $&regulated"
-  end
-  let inputs = (v(xdut.xbg.vb_tap)[hot] - v(xdut.xbg.va_tap)[hot])*1000
-  echo "startup_inputs_regulated_hot 0 $&inputs"
-end
 let top = @vdd[dc]
 alter @vdd[pulse] = [ 0 $&top 1u 10u 10u 1 2 ]
 tran 20n 31u uic

@@ -138,9 +138,9 @@ def commit():
 COMMON_FILES = ["build/*.spice", "cells/*.spice", "benches/lanes.spice", "benches/code32.spice",
                 "benches/cml_tail.spice", "bidtrim/*.py", "signoff/*.toml", "benches/records/records.toml"]
 TARGET_FILES = {
-    "crossings": ["benches/startup.spice", "benches/powerup.spice", "benches/loop.spice", "benches/line.spice",
+    "crossings": ["benches/startup.spice", "benches/startup_reference.spice", "benches/powerup.spice", "benches/loop.spice", "benches/line.spice",
                   "benches/trim.spice", "benches/outputs.spice", "benches/post.py"],
-    "startup_seeds": ["benches/records/startup_*.spice", "benches/records/post.py"],
+    "startup_seeds": ["benches/records/startup_*.spice", "benches/startup_reference.spice", "benches/records/post.py"],
     "function_seeds": ["benches/macro.py", "benches/function.py", "benches/trimmed.py"],
     "trim_seeds": ["benches/trim.spice", "benches/records/post.py"],
     "outputs_seeds": ["benches/outputs.spice", "benches/post.py"],
