@@ -294,9 +294,10 @@ and what this revision did about it.
      - major
      - Eighteen hints, fitted to the regulated state of the extracted core
        (failure 31); the loop-broken VG sweep shows one state. The release
-       and VG sweeps still fall back at the start-up's release in some runs
-       (failure 32). The start-up bench's reference sweep no longer falls
-       back to a dead supply (failure 34).
+       bench ends its sweep 40 mV past the regulated point and no longer
+       falls back; the VG sweep still does, past the triode detector's fold
+       and in the core's deep overload (failures 32 and 37). The start-up
+       bench's reference sweep no longer falls back (failures 34 and 37).
      - single_state (vg_sweep bench); fallback_points of the release and
        vg_sweep benches; the open item in signoff/pending
    * - 25

@@ -590,3 +590,46 @@ supply of about 0.79 V on the way up, below the operating range, where the
 output hold of this sample has let go before the loop holds its current.
 Why this one sample reaches so far above the others was not looked into. No
 fix has been made; the item stands in signoff/pending (slow_ramp_overshoot).
+
+37. Where the loop-broken sweeps fell back
+------------------------------------------
+
+Failure 32 put the release bench's fallback at the start-up's release. Runs
+of commit cda8b3c's decks on the extracted core showed otherwise. In the
+three release runs that fell back in its CI run (tt, -20 C, 1.32 V;
+fast_hot, -20 C, 1.08 V; slow_cold, 100 C, 1.32 V), the same sweep ended at
+0.05 V steps converged directly through the release and the regulated
+point; the point that fell back lay 0.55 to 0.70 V below VDD, where the core
+carries two to seven times its regulated current. No node steps there
+between neighbouring points (the second difference of every node over a
+1 mV step stays below 0.1 mV), but Newton from the point before met singular
+matrices at nodes inside the core's rppd chains, and the resistor model
+warned that a terminal voltage exceeded its vmax. Tried: stepping gmin in 100
+fixed steps (gminsteps=100) removed those three and gave two fallbacks at
+slow_cold, -20 C, 1.32 V, where there had been none; steps of 0.5 and
+0.25 mV removed some and added others. The release bench now ends its DC
+sweep 40 mV past the regulated point, which a ramp of VG in time (1 mV/us,
+the taps follow within a microsecond) finds first, and reads the circuit
+again before the sweep so that the sweep starts from nothing and not from
+the ramp's end. At the twelve CI points of commit ddbc7cf no point falls
+back, and the release and restoring difference are those of the CI run of
+cda8b3c to five digits.
+
+The vg_sweep bench must reach 0.1 V. Its fallback at slow_cold, -20 C and
+1.32 V is at VG = 0.17 V, where the triode detector asserts HOLD and D1 is
+joined to the op-amp output: the detector has hysteresis (ramps of VG in
+time at the twelve points: HOLD asserts at 0.07 to 0.34 V going down and
+lets go at 0.25 to 0.44 V going up), so the DC curve folds there and the
+point after the fold is found only by solving afresh. The other two (fast_hot,
+-20 C, 1.08 V; slow_cold, 100 C, 1.32 V) lie in the core's deep overload, as
+in the release bench. A ramp of VG in time below 0.65 V under VDD, tried
+in place of the DC sweep there, stopped at the detector's trip at tt, -20 C,
+1.32 V (VG = 0.213 V, the core drawing 2.4 mA) with a time step too small in
+a Q2 unit. The vg_sweep keeps its DC sweep to 0.1 V and prints its
+fallback_points; the item stays open.
+
+The start-up bench's reference sweep at 1.32 V fell back at its first point,
+101 C, one step off the hints' temperature (failure 34). The sweep, now one
+file shared by the CI bench and the records, starts at the hints' own
+temperature unless that is the point kept, and none of the twelve CI points
+falls back.

@@ -26,6 +26,12 @@ def netlist(env, code):
     return lines
 
 
+def hint_temp(supply):
+    """The temperature that the hints of lanes.spice stand for at a supply, as
+    its hint_temp says."""
+    return 100 if supply > 1.25 else (-20 if supply < 1.15 else 27)
+
+
 def sweep_lines(start, stop, step, table, what):
     return [f"dc {what} {start} {stop} {step}",
             f"wrdata {table} " + " ".join(f"i(vsense{index})" for index in range(LANES))]
@@ -65,16 +71,23 @@ def main(env):
     corner_temp = float(env["SIGNOFF_TEMP"])
     code = production_trim(env).code
 
-    # Both sweeps start at the regulated point and walk outward, so each
-    # step follows the solution of the last one. A direct operating point at
-    # -20 C can fall back to a transient one in the zero state.
+    # Each supply's temperature sweeps start where the hints of lanes.spice
+    # stand for that supply and walk outward, so each step follows the
+    # solution of the last one. The supply is set as the parameter vdd and the
+    # circuit read again, so that the hints follow it too: started at 27 C
+    # with the hints of another supply, the operating point at fast_hot failed
+    # and so did its transient fallback (failure 35).
     lines = netlist(env, code) + [".control", "set wr_singlescale", "option numdgt=7"]
     for supply in SUPPLIES:
         tag = round(supply * 100)
-        lines.append(f"alter vdd dc={supply}")
-        lines += sweep_lines(27, TEMPERATURE_ENDS[0], -1, f"cold_v{tag}.txt", "temp")
-        lines += sweep_lines(27, TEMPERATURE_ENDS[1], 1, f"hot_v{tag}.txt", "temp")
-    lines.append(f"alter vdd dc={corner_vdd}")
+        start = hint_temp(supply)
+        lines += [f"alterparam vdd={supply}", "reset"]
+        if start > TEMPERATURE_ENDS[0]:
+            lines += sweep_lines(start, TEMPERATURE_ENDS[0], -1, f"cold_v{tag}.txt", "temp")
+        if start < TEMPERATURE_ENDS[1]:
+            lines += sweep_lines(start, TEMPERATURE_ENDS[1], 1, f"hot_v{tag}.txt", "temp")
+    # the supply sweeps start at the corner's own supply and temperature
+    lines += [f"alterparam vdd={corner_vdd}", "reset"]
     lines += sweep_lines(corner_vdd, SUPPLY_ENDS[0], -0.01, "supply_low.txt", "vdd")
     lines += sweep_lines(corner_vdd, SUPPLY_ENDS[1], 0.01, "supply_high.txt", "vdd")
     lines += [".endc", ".end"]
@@ -84,9 +97,14 @@ def main(env):
     rows = []
     for supply in SUPPLIES:
         tag = round(supply * 100)
-        cold = read_table(folder, f"cold_v{tag}.txt", 27, TEMPERATURE_ENDS[0])
-        hot = read_table(folder, f"hot_v{tag}.txt", 27, TEMPERATURE_ENDS[1])
-        rows += [[row[0], supply] + row[1:] for row in sorted(cold[1:] + hot)]
+        start = hint_temp(supply)
+        parts = []
+        if start > TEMPERATURE_ENDS[0]:
+            parts += read_table(folder, f"cold_v{tag}.txt", start, TEMPERATURE_ENDS[0])
+        if start < TEMPERATURE_ENDS[1]:
+            hot = read_table(folder, f"hot_v{tag}.txt", start, TEMPERATURE_ENDS[1])
+            parts += hot[1:] if parts else hot
+        rows += [[row[0], supply] + row[1:] for row in sorted(parts)]
     outputs = " ".join(f"out{index}" for index in range(LANES))
     write_table(folder, "temperature.txt", f"code {code}; temp_c vdd_v {outputs} (uA)", rows)
 
