@@ -360,8 +360,9 @@ The items below are not met or not built, and stand in signoff/pending.
 Item                        State
 =========================== ===================================================
 Output noise (stretch)      0.11% rms, against 0.1%
-Fallback in the VG sweeps   one point of some release and VG sweeps needs
-                            ngspice's transient fallback at the release
+Fallback in the VG sweeps   one point of some VG sweeps needs ngspice's
+                            transient fallback, past the triode detector's
+                            fold or in the core's deep overload
 Hold chatter                HOLD toggles on a slow fall through about 0.8 V
 Slow ramp overshoot         one sample of 30 reaches 1.56 times its current on
                             a 1 ms ramp at tt and 100 C, against 1.5

@@ -576,8 +576,15 @@ ngspice's transient fallback then failed too, with a time step too small in
 an npn13G2 of the core. The sweeps start every supply's temperature sweeps
 at 27 C, while the lane deck's hints at fast_hot's 1.32 V stand for 100 C.
 The tt and slow_cold sweeps and the trim curves at all three corners ran.
-The curves of the datasheet therefore still come from the previous core;
-the sweeps have not been mended yet (signoff/pending, records_revised_core).
+The curves of the datasheet therefore still come from the previous core
+(signoff/pending, records_revised_core).
+
+The sweeps bench now sets each supply as the parameter vdd and reads the
+circuit again, so that the hints follow the supply, and starts that supply's
+temperature sweeps at the hints' own temperature. Its fast_hot run at commit
+ec1f0c7 (signoff sim of the datasheet configuration, bench sweeps alone)
+converged at every point without gmin or source stepping. make datasheet has
+not been run again, so the curves are not yet remade.
 
 36. Overshoot of one sample on a slow supply ramp
 -------------------------------------------------
@@ -614,6 +621,17 @@ again before the sweep so that the sweep starts from nothing and not from
 the ramp's end. At the twelve CI points of commit ddbc7cf no point falls
 back, and the release and restoring difference are those of the CI run of
 cda8b3c to five digits.
+
+Over 30 mismatch samples at slow_cold and fast_hot, -20 C, both supplies
+(doc/records.rst, section 9, commit ec1f0c7), 5 of 120 release runs still
+fell back, all at the first point, VDD - 0.1 V, where the core carries less
+than 0.1 nA, and in seed 1 at slow_cold and 1.32 V the fallback left S near
+VDD/2 there, so that the bench read a release at its first point. Solved
+alone, three of those samples converge directly from VDD - 0.2 V with S at
+1.07 V; but started there, the twelve CI points gave three fallbacks (tt,
+1.08 V, at both temperature ends), and started at VDD - 0.25 V, one fallback
+and a ramp that stopped at the release with a time step too small (fast_hot,
+-20 C, 1.32 V). The sweep starts at VDD - 0.1 V.
 
 The vg_sweep bench must reach 0.1 V. Its fallback at slow_cold, -20 C and
 1.32 V is at VG = 0.17 V, where the triode detector asserts HOLD and D1 is

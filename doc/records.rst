@@ -568,6 +568,20 @@ The vg_sweep run of seed 23 at slow_cold and 1.32 V gave none: its transient
 fallback failed with a time step too small in an npn13G2 at VG = 0.172 V,
 near the bottom of the sweep.
 
+The release bench alone, as changed at ddbc7cf (its DC sweep ends 40 mV past
+the regulated point that a ramp of VG finds first, design failure 37), was run
+over the same samples and points on commit ec1f0c7 with
+``signoff sim benches/records/records.toml release --corner slow_cold,fast_hot
+--at temp=-20 --at vdd=1.08,1.32 --samples 30 -j 6`` (2026-12-26, 22:05 UTC,
+10.3 min on 6 cores, beside one other run; not the make target, and without
+the vg_sweep bench). All 120 runs gave a figure, and every mean, sigma and
+least restoring difference of the table above came out the same to the digits
+printed. Five runs fell back to a transient operating point, all at the first
+point of the ramp or of the sweep, VDD - 0.1 V, where the core carries less
+than 0.1 nA: seeds 4, 12, 25 and 27 at slow_cold and 1.08 V, which read
+releases of 0.72 to 0.75, and seed 1 at slow_cold and 1.32 V, which again read
+0.000006 because the fallback left S near VDD/2 at that first point.
+
 The same target on commit b60a6bd (16:23 UTC, 15.3 min), with the op-amp
 output held at VG in the release bench, had 15 of 120 release runs fall back
 and 5 of them read a release near zero, all at slow_cold and 1.32 V; the
