@@ -595,8 +595,29 @@ reaching 1.56 times its regulated current on the 1 ms ramp at 1.08 V, and
 next highest sample at 1.08 V reaches 1.40. The peak comes at 728 us, at a
 supply of about 0.79 V on the way up, below the operating range, where the
 output hold of this sample has let go before the loop holds its current.
-Why this one sample reaches so far above the others was not looked into. No
-fix has been made; the item stands in signoff/pending (slow_ramp_overshoot).
+The same 30 samples at tt, 100 C and 1.08 V run again on commit c7b05a9
+(signoff sim of the records configuration, bench startup_1ms) gave the same
+peaks, 1.5618 for seed 29, and ten of them were run again with their inner
+nodes written. In seed 29 HOLD falls at 695 us, with the supply at 0.75 V,
+and the outputs come on 4.2 us later, not about 2 us, because the mirror's
+hold delay is longer at that supply; the peak follows 34 us after HOLD falls.
+At that supply the op-amp's first stage cannot amplify: its pair has about
+10 mV across drain and source (inputs at 0.45 V, tail at 0.32 V, D1 and D2 at
+0.33 V). While HOLD joins D1 to OUT, VG sits at the output stage's own level;
+once the join opens, D1 goes where the first stage's imbalance puts it. In
+seed 29 D1 rises 50 mV above OUT, VG falls 26 mV while the supply rises, and
+the taps reach +47 mV before the loop pulls VG back (seed 7, the median
+sample, 7 mV and +24 mV; in seeds 10, 14 and 15 VG does not dip). Over the
+ten samples the peak follows the first stage's imbalance D2 - D1 while held
+(correlation 0.86) and the taps at the release, and hardly the triode
+detector's release level (0.219 to 0.226 V of VA - VG, correlation 0.17):
+the mismatch that matters is inside the first stage (M1 and M2 near zero
+drain-source voltage, or the load M3 and M4), not in MT. A fix would hold the
+outputs, and keep D1 joined to OUT, until the supply leaves the first stage
+room to amplify, for example until VDD - VA_TAP exceeds a replica of M3's
+source-gate voltage and the pair's saturation voltage with margin; it is a
+change of the start-up cell and of the drawn core and has not been made. The
+item stands in signoff/pending (slow_ramp_overshoot).
 
 37. Where the loop-broken sweeps fell back
 ------------------------------------------
@@ -651,3 +672,22 @@ The start-up bench's reference sweep at 1.32 V fell back at its first point,
 file shared by the CI bench and the records, starts at the hints' own
 temperature unless that is the point kept, and none of the twelve CI points
 falls back.
+
+38. The trim deck as one DC sweep of the code
+---------------------------------------------
+
+The trim deck solves each of its 64 codes as a fresh operating point from the
+lane deck's hints, the pins stepped by alter. At ff_wcs_hot_low (1.08 V and
+100 C, where the hints stand for -20 C) every code needs gmin stepping, and
+under mismatch some fell back to a transient operating point (the crossings
+record). Tried: the code as a swept source, each pin driven by its bit of it
+through a B source, in two DC sweeps from code 32, so that each code starts
+from the one before. Without mismatch at ff_wcs_hot_low it gave the same 64
+currents to four decimals with 12 gmin steppings in place of more than 100,
+in 1.6 min in place of more than 10 (design-time runs of commit c7b05a9's
+netlists). But at tt under mismatch, the CI trim row, 4 to 10 codes of each
+of the first six samples fell back to a transient operating point, where the
+deck of fresh operating points falls back at none: a step of a pin from the
+last code's solution left Newton further from the new one than the hints did.
+The deck stays one fresh operating point a code, and crossings_trim_fallback
+stays open.

@@ -168,10 +168,10 @@ source supplies, so the ammeter still reads the output alone.
 The run is listed below.
 
 ======== ==================================
-Command  ``make compliance_sweep JOBS=8``
-Commit   f71fee2
-Date     2026-12-25, 17:17 UTC
-Wall     0.6 min on 8 cores
+Command  ``make compliance_sweep JOBS=6``
+Commit   c7b05a9 (revised core)
+Date     2026-12-26, 20:43 UTC
+Wall     0.5 min on 6 cores, beside one other run
 Result   every output swept at each corner
 ======== ==================================
 
@@ -182,14 +182,15 @@ is VDD less the knee, and margin is the knee less the lane's operating voltage.
 ========= ========== ========== ======== ======== ========
 Corner    Lane       Current    Knee     Headroom Margin
 ========= ========== ========== ======== ======== ========
-tt        0.420 V    20.23 uA   0.959 V  0.241 V  0.538 V
-slow_cold 0.470 V    18.45 uA   0.866 V  0.214 V  0.395 V
-fast_hot  0.369 V    22.42 uA   1.041 V  0.279 V  0.672 V
+tt        0.421 V    20.33 uA   0.958 V  0.242 V  0.538 V
+slow_cold 0.470 V    18.50 uA   0.865 V  0.215 V  0.395 V
+fast_hot  0.370 V    22.47 uA   1.041 V  0.279 V  0.671 V
 ========= ========== ========== ======== ======== ========
 
 The outputs hold within 1% up to VDD - 0.21 V at slow_cold, which is above the
 VDD - 0.45 V that the design review asked for, and 0.40 V above the lane's own
-operating voltage there.
+operating voltage there. The same target on the previous core (commit f71fee2,
+2026-12-25) gave knees within 1 mV of these.
 
 3. Start-up over mismatch seeds
 -------------------------------
@@ -338,10 +339,10 @@ takes its bit-weight sigma from that file.
 The full run is listed below.
 
 ======== ==============================================
-Command  ``make trim_seeds JOBS=8``
-Commit   f71fee2
-Date     2026-12-25, 17:49 UTC
-Wall     3.8 min on 8 cores
+Command  ``make trim_seeds JOBS=6``
+Commit   c7b05a9 (revised core)
+Date     2026-12-26, 20:43 UTC
+Wall     5.4 min on 6 cores, beside one other run
 Result   90 of 90 runs measured
 ======== ==============================================
 
@@ -351,13 +352,15 @@ with the mean step of the array.
 ========= ======== ============= ============= ============= ============= ============== ==============
 Corner    Step     Bit 0         Bit 1         Bit 2         Bit 3         Bit 4          Bit 5
 ========= ======== ============= ============= ============= ============= ============== ==============
-tt        0.156 uA 1.002, 0.0106 2.002, 0.0156 3.998, 0.0202 7.998, 0.0201 15.996, 0.0307 32.003, 0.0340
-slow_cold 0.143 uA 1.003, 0.0119 2.002, 0.0178 3.998, 0.0229 7.998, 0.0229 15.995, 0.0349 32.005, 0.0388
-fast_hot  0.171 uA 1.002, 0.0094 2.001, 0.0132 3.999, 0.0172 7.998, 0.0172 15.997, 0.0260 32.003, 0.0290
+tt        0.158 uA 1.001, 0.0102 2.001, 0.0130 3.994, 0.0166 8.001, 0.0244 16.002, 0.0352 32.000, 0.0372
+slow_cold 0.144 uA 1.001, 0.0117 2.001, 0.0148 3.993, 0.0191 8.001, 0.0279 16.003, 0.0402 32.001, 0.0427
+fast_hot  0.174 uA 1.001, 0.0088 2.001, 0.0112 3.995, 0.0141 8.001, 0.0206 16.002, 0.0301 31.999, 0.0317
 ========= ======== ============= ============= ============= ============= ============== ==============
 
 Each cell gives the mean and then the sigma, in LSB. The largest sigma is that
-of bit 5 at slow_cold, 0.039 LSB.
+of bit 5 at slow_cold, 0.043 LSB. On the previous core (commit f71fee2,
+2026-12-25, 3.8 min on 8 cores) the mean steps were 0.156, 0.143 and
+0.171 uA and the largest sigma 0.039 LSB, also of bit 5 at slow_cold.
 
 6. Untrimmed outputs over mismatch seeds
 ----------------------------------------
