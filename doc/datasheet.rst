@@ -116,10 +116,10 @@ column names the run that gave the figures (section 9).
      - E+S
      - CI
    * - Output error after trim, 30 samples
-     - each sample trimmed, then powered up at the corner; previous core
+     - each sample trimmed, then powered up at the corner; 25 of 30 samples at slow_cold
      -
-     - 0.77
-     - 2.02
+     - 0.76
+     - 1.60
      - %
      - E+S
      - R4
@@ -252,15 +252,15 @@ column names the run that gave the figures (section 9).
      - E+S
      - CI
    * - Output noise density
-     - 1 kHz / 1 MHz, tt; previous core
+     - 1 kHz / 1 MHz, tt
      -
-     - 85 / 10
+     - 51 / 11
      -
      - pA/rtHz
      - S
      - DS
    * - Output headroom
-     - VDD less the voltage where the output falls 1%; previous core
+     - VDD less the voltage where the output falls 1%
      - 0.21
      - 0.24
      - 0.28
@@ -286,9 +286,9 @@ column names the run that gave the figures (section 9).
 
 Every row above from the CI run is met on the revised core. The output noise
 (0.114 to 0.115% against 0.1%) misses its stretch goal; section 8 lists what
-stays open. Rows marked "previous core" come from recorded runs of the core
-before its second revision (commit 97c5e19 and earlier): those records and
-the datasheet's curves have not been run on the revised core yet.
+stays open. Every row comes from the revised core. In the 30-sample row, 5 of
+the 30 samples at slow_cold gave no figure, because their production reading
+needed the transient fallback (doc/records.rst, section 4).
 
 6. Production trim
 ------------------
@@ -310,14 +310,15 @@ Figure                               tt        slow_cold fast_hot  Src   Run
 ==================================== ========= ========= ========= ===== ====
 ITEST error before trim, nominal     1.59%     7.21%     12.53%    E+S   CI
 Worst output after trim, nominal     0.05%     0.31%     0.25%     E+S   CI
-Worst output after trim, 30 samples  1.25%     2.02%     2.02%     E+S   R4
+Worst output after trim, 30 samples  1.39%     1.45%     1.60%     E+S   R4
 Model dies before trim, p99          5.80%     11.30%    17.65%    M     TR
 Model dies after trim, p99           1.69%     1.85%     1.55%     M     TR
 Model dies after trim, largest       2.34%     2.40%     2.18%     M     TR
 Model dies within 5% after trim      100%      100%      100%      M     TR
 ==================================== ========= ========= ========= ===== ====
 
-The 30-sample transistor row comes from the previous core (section 9). The
+In the 30-sample transistor row, 25 of the 30 samples at slow_cold gave a
+figure (run R4): the other five stopped in their production readings. The
 nominal and 30-sample transistor rows are taken after a power-up at the
 corner's own supply and temperature. The model dies are judged at -20, 27 and
 100 C at the corner's supply, because the model has no supply term.
@@ -341,13 +342,18 @@ diode-connected NMOS (W = 4 um, L = 1 um, two fingers) with 150 fF of route.
 
 The outputs come up with the supply. While the supply is too low for the
 branch PMOS to leave triode, the core's HOLD signal keeps the distribution
-mirror's input off, so no output carries current; the hold lets go near
-0.85 V, and the mirror's own delay adds about 2 us, so that the loop has
-settled before the outputs come on. On the 10 us ramp of the sign-off
-benches the lane current stays within 1.5 times its final value (section 5),
-and it settles within 0.05% of its final value 20 us after the end of the
-ramp. Faster ramps and supply dips have not been recorded on this revision
-(section 8).
+mirror's input off, so no output carries current; the hold lets go at
+0.83 to 0.84 V at slow_cold and -20 C and near 0.75 V at tt and 100 C (a 200 us
+ramp over 30 samples, doc/records.rst section 10; ten samples of a 1 ms ramp,
+design failure 36), and
+the mirror's own delay adds about 2 us (about 4 us at 0.75 V), so that the
+loop has settled before the outputs come on. On the 10 us ramp of the
+sign-off benches the lane current stays within 1.5 times its final value
+(section 5), and it settles within 0.05% of its final value 20 us after the
+end of the ramp. Over 30 mismatch samples at tt (doc/records.rst, section 3)
+the 1 us and 1 ms ramps and a dip to 0.5 V peak at 1.40 times or less, but
+for one sample that reaches 1.56 times on the 1 ms ramp, because its hold
+lets go at 0.75 V before the op-amp's first stage can amplify (section 8).
 
 ITEST is used only on the tester. In the application it is left open.
 
@@ -367,8 +373,9 @@ Hold chatter                HOLD toggles on a slow fall through about 0.8 V
 Slow ramp overshoot         one sample of 30 reaches 1.56 times its current on
                             a 1 ms ramp at tt and 100 C, against 1.5
 Trim deck at ff_wcs_hot_low codes need gmin stepping and some fall back
-Records on this revision    function, trim, compliance and crossings records
-                            and the curves not yet run on the revised core
+Records on this revision    crossings not run on the revised core; 5 of 30
+                            samples at slow_cold without a figure in the
+                            production trim record
 =========================== ===================================================
 
 9. Runs
@@ -382,9 +389,9 @@ Run   Description
 ===== =========================================================================
 CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
       on a clean clone of commit cda8b3c
-R2    record compliance_sweep, commit f71fee2 (previous core)
-R4    record function_seeds, commit c919224 (previous core)
-DS    ``make datasheet``, commit a2c71d0, nominal, no mismatch (previous core)
+R2    record compliance_sweep, commit c7b05a9
+R4    record function_seeds, commit c7b05a9
+DS    ``make datasheet``, commit 82960cb, nominal, no mismatch
 TR    ``make trim-report``, commit f359824
 ===== =========================================================================
 
@@ -393,15 +400,14 @@ TR    ``make trim-report``, commit f359824
 
 The curves below are made by ``make datasheet`` (benches/datasheet/plot.py)
 from runs that it makes itself, and the last two by ``make trim-report`` and
-``make plot``. Each caption names its source. Figures 1 to 6 were made on the
-previous core (run DS) and have not been made again on the revised one;
-figures 7 and 8 show the revised core.
+``make plot``. Each caption names its source. Every figure shows the revised
+core.
 
 .. figure:: datasheet_temperature.png
 
    Figure 1. Trimmed output against temperature at 1.08, 1.20 and 1.32 V, with
-   the code picked at 27 C and 1.20 V (E+S, run DS). The worst error is 0.44%
-   at tt, 0.46% at slow_cold and 0.43% at fast_hot.
+   the code picked at 27 C and 1.20 V (E+S, run DS). The worst error is 0.23%
+   at tt, 0.32% at slow_cold and 0.41% at fast_hot.
 
 .. figure:: datasheet_supply.png
 
@@ -411,23 +417,25 @@ figures 7 and 8 show the revised core.
 .. figure:: datasheet_trim.png
 
    Figure 3. ITEST against trim code at each corner's supply and temperature
-   (E+S, run DS). The LSB is 0.72 to 0.86% of the current at the target.
+   (E+S, run DS). The LSB is 0.72 to 0.87% of the current at the target.
 
 .. figure:: datasheet_powerup.png
 
    Figure 4. Lane 0 during a 10 us supply ramp at tt, code 32 (E+S, run DS).
-   The peak reaches 4.6 times the final current at -20 C and 1.32 V.
+   The peak reaches 1.16 to 1.36 times the final current, the most at -20 C
+   and 1.32 V.
 
 .. figure:: datasheet_loop.png
 
    Figure 5. Loop gain and phase of the core with the loop broken between
-   AMP_OUT and VG (E, run DS). The phase margin is 82.7 to 83.2 degrees and
-   the crossover 76 to 150 kHz.
+   AMP_OUT and VG (E, run DS). The phase margin is 62.9 to 64.7 degrees and
+   the crossover 83 to 145 kHz.
 
 .. figure:: datasheet_noise.png
 
    Figure 6. Noise current density of one output at tt (S, with E+S dashed,
-   run DS). From 1 kHz to 10 MHz it integrates to 0.141% of the output.
+   run DS). From 1 kHz to 10 MHz it integrates to 0.116% of the output
+   (0.115% with the core extracted).
 
 .. figure:: trim_report.png
 
