@@ -311,8 +311,8 @@ Figure                               tt        slow_cold fast_hot  Src   Run
 ITEST error before trim, nominal     1.59%     7.21%     12.53%    E+S   CI
 Worst output after trim, nominal     0.05%     0.31%     0.25%     E+S   CI
 Worst output after trim, 30 samples  1.39%     1.45%     1.60%     E+S   R4
-Model dies before trim, p99          5.80%     11.30%    17.65%    M     TR
-Model dies after trim, p99           1.69%     1.85%     1.55%     M     TR
+Model dies before trim, p99          5.80%     11.30%    17.64%    M     TR
+Model dies after trim, p99           1.70%     1.85%     1.55%     M     TR
 Model dies after trim, largest       2.34%     2.40%     2.18%     M     TR
 Model dies within 5% after trim      100%      100%      100%      M     TR
 ==================================== ========= ========= ========= ===== ====
@@ -392,7 +392,7 @@ CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/ru
 R2    record compliance_sweep, commit c7b05a9
 R4    record function_seeds, commit c7b05a9
 DS    ``make datasheet``, commit 82960cb, nominal, no mismatch
-TR    ``make trim-report``, commit f359824
+TR    ``make trim-report``, commit 8ec5615
 ===== =========================================================================
 
 10. Curves

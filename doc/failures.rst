@@ -583,8 +583,9 @@ The sweeps bench now sets each supply as the parameter vdd and reads the
 circuit again, so that the hints follow the supply, and starts that supply's
 temperature sweeps at the hints' own temperature. Its fast_hot run at commit
 ec1f0c7 (signoff sim of the datasheet configuration, bench sweeps alone)
-converged at every point without gmin or source stepping. make datasheet has
-not been run again, so the curves are not yet remade.
+converged at every point without gmin or source stepping, and make datasheet
+on commit 82960cb ran through at every corner; the curves
+of the datasheet now come from the revised core.
 
 36. Overshoot of one sample on a slow supply ramp
 -------------------------------------------------
@@ -691,3 +692,21 @@ deck of fresh operating points falls back at none: a step of a pin from the
 last code's solution left Newton further from the new one than the hints did.
 The deck stays one fresh operating point a code, and crossings_trim_fallback
 stays open.
+
+39. Production readings at slow_cold under mismatch
+----------------------------------------------------
+
+The record function_seeds on the revised core (commit c7b05a9) gave no figure
+for 5 of 30 samples at slow_cold in the function bench and 6 in the trimmed
+bench. The production trim reads ITEST at 27 C and 1.20 V with the corner's
+models, and each reading starts from the lane deck's hints, which at 1.20 V
+stand for the typical corner; the slow corner's regulated VG lies some 40 mV
+below tt's. In seeds 2, 7, 21, 22 and 23 the reading at code 16 needed gmin
+stepping or the transient fallback in both of its starts (with the detector's
+node T hinted and without), and in seed 22 the fallback itself stopped with a
+time step too small; in seed 5 the trimmed bench's point at 1.32 V fell back.
+The command benches fail such a run rather than trust it (failure 24). Every
+sample at slow_cold that gave a figure is within 1.84% after trim. Not
+mended: hints for the corner's own process at the reading's supply and
+temperature, or a reading reached from the corner's regulated point by a
+sweep, would be the next things to try.

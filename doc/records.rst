@@ -14,11 +14,12 @@ array and the distribution mirror as schematics (E+S), as in CI. Section 7
 compares netlists, and section 8 comes from the error model (M).
 
 The core's second revision (a new error amplifier, start-up and output hold)
-was recorded with outputs_seeds (section 6), startup_seeds (section 3),
-hold_seeds (section 10), release_seeds (section 9), a part of crossings
-(section 1) and the trim report (section 8), each naming its commit. Sections 2, 4, 5 and 7
+was recorded with compliance_sweep (section 2), startup_seeds (section 3),
+function_seeds (section 4), trim_seeds (section 5), outputs_seeds (section
+6), the trim report (section 8), release_seeds (section 9), hold_seeds
+(section 10) and crossings (section 1), each naming its commit. Section 7
 and the parts of other sections that name an older commit come from the
-previous revision and have not been run again on the revised core.
+previous revision.
 
 Mismatch samples use ngspice seeds 1 to 30 (sample N runs with
 ``.option seed=N``, the draw that signoff makes when no ``--seed`` is given).
@@ -490,15 +491,15 @@ The run is listed below.
 
 ======== ==============================================
 Command  ``make trim-report JOBS=1``
-Commit   f359824
-Date     2026-12-26, 16:01 UTC
-Wall     6.3 min on 1 core, beside other runs
+Commit   8ec5615 (with changes to doc/ and signoff/pending only)
+Date     2026-12-26, 21:31 UTC
+Wall     5.9 min on 1 core, beside other runs
 Result   every die within 5% after trim at every corner
 ======== ==============================================
 
 The offset, gain and mirror sigmas come from the outputs_seeds run of the
 revised core (section 6, commit 75713e6); the bit weights from the trim_seeds
-run of commit f71fee2 (section 5), whose trim array is the same schematic.
+run of the revised core (section 5, commit c7b05a9).
 
 The sigmas that each corner's dies were drawn with are given below. The
 offset slope is the change of the mean current per mV of tap offset, fitted
@@ -509,9 +510,9 @@ looked into, and the dies use the model's own term.
 ========= ========== ======= ========= =========== =========== ================
 Corner    Offset     Gain    Mirror    Seed slope  Model slope Bit sigma, max
 ========= ========== ======= ========= =========== =========== ================
-tt        0.499 mV   1.53%   0.30%     1.16%/mV    0.89%/mV    0.034 LSB
-slow_cold 0.505 mV   1.43%   0.33%     1.10%/mV    0.89%/mV    0.039 LSB
-fast_hot  0.496 mV   1.72%   0.26%     1.25%/mV    0.90%/mV    0.029 LSB
+tt        0.499 mV   1.53%   0.30%     1.16%/mV    0.89%/mV    0.037 LSB
+slow_cold 0.505 mV   1.43%   0.33%     1.10%/mV    0.89%/mV    0.043 LSB
+fast_hot  0.496 mV   1.72%   0.26%     1.25%/mV    0.90%/mV    0.032 LSB
 ========= ========== ======= ========= =========== =========== ================
 
 The worst output error over -20, 27 and 100 C is summarised below as
@@ -521,10 +522,10 @@ percentiles over the dies.
 Corner    Trim   p50    p90    p99    p99.9  Max    Yield 5%
 ========= ====== ====== ====== ====== ====== ====== ========
 tt        before 2.13%  4.11%  5.80%  7.21%  7.96%  96.7%
-tt        after  0.79%  1.28%  1.69%  1.99%  2.34%  100%
-slow_cold before 8.08%  9.84%  11.30% 12.27% 12.73% 1.0%
+tt        after  0.79%  1.28%  1.70%  1.99%  2.34%  100%
+slow_cold before 8.08%  9.85%  11.30% 12.28% 12.73% 1.0%
 slow_cold after  0.88%  1.42%  1.85%  2.14%  2.40%  100%
-fast_hot  before 13.03% 15.60% 17.65% 19.15% 20.52% 0.0%
+fast_hot  before 13.03% 15.61% 17.64% 19.15% 20.52% 0.0%
 fast_hot  after  0.70%  1.14%  1.55%  1.76%  2.18%  100%
 ========= ====== ====== ====== ====== ====== ====== ========
 
@@ -533,13 +534,16 @@ the dies whose eight outputs are within 5% at all three. The trimmed codes run
 from 23 to 39 at tt, 34 to 50 at slow_cold and 10 to 25 at fast_hot, inside
 the 0 to 63 of the array. The histogram is doc/trim_report.png. On the
 previous core (commit c4cc7a5, offset sigma 2.05 to 2.71 mV) the dies reached
-2.24 to 2.74% after trim and 10.5 to 23.7% before.
+2.24 to 2.74% after trim and 10.5 to 23.7% before. The run of commit f359824,
+with the bit weights of the previous core's trim_seeds, gave the same figures
+within 0.01%.
 
-The same procedure on the transistors over the same 30 seeds on the previous
-core (function_seeds, section 4) gave a worst error of 1.25% at tt, 2.02% at
-slow_cold and 3.64% at fast_hot after trim, each taken after a power-up at the corner's own supply
-and temperature. That bench includes the supply and the power-up, which the
-model leaves out, and its fast_hot worst is above the model's largest die.
+The same procedure on the transistors over the same 30 seeds on the revised
+core (function_seeds, section 4) gave a worst error of 1.39% at tt, 1.45% at
+slow_cold (25 of 30 samples) and 1.60% at fast_hot after trim, each taken
+after a power-up at the corner's own supply and temperature. That bench
+includes the supply and the power-up, which the model leaves out; every
+corner's worst lies below the model's largest die.
 
 9. Start-up release and one state over mismatch seeds
 -----------------------------------------------------
