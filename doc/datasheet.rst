@@ -373,9 +373,9 @@ Hold chatter                HOLD toggles on a slow fall through about 0.8 V
 Slow ramp overshoot         one sample of 30 reaches 1.56 times its current on
                             a 1 ms ramp at tt and 100 C, against 1.5
 Trim deck at ff_wcs_hot_low codes need gmin stepping and some fall back
-Records on this revision    crossings not run on the revised core; 5 of 30
-                            samples at slow_cold without a figure in the
-                            production trim record
+Records on this revision    crossings stopped inside the trim runs at
+                            ff_wcs_hot_low; 5 of 30 samples at slow_cold
+                            without a figure in the production trim record
 =========================== ===================================================
 
 9. Runs

@@ -17,7 +17,7 @@ The core's second revision (a new error amplifier, start-up and output hold)
 was recorded with compliance_sweep (section 2), startup_seeds (section 3),
 function_seeds (section 4), trim_seeds (section 5), outputs_seeds (section
 6), the trim report (section 8), release_seeds (section 9), hold_seeds
-(section 10) and crossings (section 1), each naming its commit. Section 7
+(section 10) and most of crossings (section 1), each naming its commit. Section 7
 and the parts of other sections that name an older commit come from the
 previous revision.
 
@@ -118,37 +118,46 @@ at 100 C: every code of every sample there needs gmin stepping. The trim deck
 still starts each code from those hints, so this stays an open item of the
 bench (signoff/pending, crossings_trim_fallback).
 
-On the revised core the target was started on commit 22fff8a (2026-12-26,
-16:38 UTC, ``make crossings JOBS=8``) and stopped by hand after 22.5 min,
-inside the trim deck's mismatch runs at ff_wcs_hot_low, so that other records
-and CI could run; it wrote no summary, and sf and fs were not reached. The
-figures below are read from the rows that ``signoff sim`` printed for the
-parts that finished.
+On the revised core the target was run on commit 8ec5615 (2026-12-26, 21:26
+UTC, ``make crossings JOBS=7``) and stopped by hand after 27 min, inside the
+trim deck's mismatch runs at ff_wcs_hot_low, so that CI could run; its
+summary of the two crossings that finished (summary.py crossings with
+``--corners ss_bcs_cold,ff_bcs_hot_low``) met 26 of 26 rows. sf and fs were
+then run with the target's own two commands for each, ``signoff sim
+benches/records/records.toml -j 7 startup powerup loop line --corner C
+--samples 0`` and ``... trim outputs --corner C --samples 30`` (same commit,
+21:54 UTC, 8.8 min for both). The figures below are the rows that the summary
+and ``signoff sim`` printed.
 
-================= ============ =========== ============== ==============
-Row               Limit        ss_bcs_cold ff_bcs_hot_low ff_wcs_hot_low
-================= ============ =========== ============== ==============
-line_regulation   <= 2 %       0.196       0.243          0.206
-loop_phase_margin >= 50 deg    60.7        62.2           66.5
-startup_settling  <= 1 %       0.0045      0.0027         0.0183
-startup_not_stuck >= 16 uA     22.39       22.42          18.55
-startup_regulated <= 2 mV      0.659       0.634          0.547
-startup_overshoot <= 1.5       1.28        1.28           1.43
-trim_step         0.5 to 1.5 % 0.847       0.837          not reached
-trim_monotonic    0 steps      0           0              not reached
-trim_dnl          <= 0.5 LSB   0.193       0.155          not reached
-trim_range        code 2 to 61 12.1        11.9           not reached
-output_matching   <= 1 %       0.309       0.259          not reached
-amp_offset        <= 0.6 mV    0.404       0.410          not reached
-untrimmed_spread  <= 0.02      0.0144      0.0176         not reached
-================= ============ =========== ============== ==============
+================= ============ =========== ============== ============== ======== ========
+Row               Limit        ss_bcs_cold ff_bcs_hot_low ff_wcs_hot_low sf       fs
+================= ============ =========== ============== ============== ======== ========
+line_regulation   <= 2 %       0.196       0.243          0.206          0.189    0.147
+loop_phase_margin >= 50 deg    60.7        62.2           66.5           63.9     64.1
+startup_settling  <= 1 %       0.0045      0.0027         0.0183         0.0197   0.0089
+startup_not_stuck >= 16 uA     22.39       22.42          18.55          20.29    20.23
+startup_regulated <= 2 mV      0.659       0.634          0.547          0.621    0.575
+startup_overshoot <= 1.5       1.28        1.28           1.43           1.32     1.33
+trim_step         0.5 to 1.5 % 0.847       0.837          6 of 30        0.767    0.767
+trim_monotonic    0 steps      0           0              6 of 30        0        0
+trim_dnl          <= 0.5 LSB   0.193       0.155          6 of 30        0.183    0.182
+trim_range        code 2 to 61 12.1        11.9           not reached    23.6     23.7
+output_matching   <= 1 %       0.309       0.259          not reached    0.297    0.295
+amp_offset        <= 0.6 mV    0.404       0.410          not reached    0.406    0.405
+untrimmed_spread  <= 0.02      0.0144      0.0176         not reached    0.0156   0.0156
+================= ============ =========== ============== ============== ======== ========
 
-Every row that ran is met, startup_overshoot and amp_offset among them, and
-every trim sample at ss_bcs_cold and ff_bcs_hot_low gave its figures without a
-transient operating point. At ff_wcs_hot_low each code of the trim deck still
-needed gmin stepping, the first sample had taken the transient fallback at 5
-of its first 50 codes, and the runs took over 12 minutes each, so
-crossings_trim_fallback stays open.
+Every row that ran is met, startup_overshoot and amp_offset among them. At
+ff_wcs_hot_low the trim deck had finished samples 1 to 7 when the run was
+stopped: samples 2 to 7 read an LSB of 0.70 to 0.73%, a DNL of 0.10 LSB or
+less and no reversal, and sample 1 gave no figure, because a code fell back
+to a transient operating point; each code there needed gmin stepping and each
+sample took over 12 minutes, so crossings_trim_fallback stays open. Every
+trim and outputs sample at the other four crossings gave its figures. Of the
+nominal runs, only the line bench at fs took the transient fallback, at one
+point; the start-up benches at sf and fs stepped gmin at 1.32 V. The same
+crossings on commit 22fff8a (stopped after 22.5 min) gave the same figures
+at ss_bcs_cold, ff_bcs_hot_low and ff_wcs_hot_low's nominal rows.
 
 An earlier run of this target on commit f71fee2 (2026-12-25, with the shorter
 replica resistor and a trim post script that accepted transient operating
