@@ -1,14 +1,15 @@
 * release.spice   start-up release against the regulated loop current
 
 * The loop is broken at VG, which a source sweeps from near off (VDD - 0.1 V)
-* down through the regulated point, so that every point is an easy operating
-* point with no zero state to fall into. The regulated point is where the taps
+* down through the regulated point, so that there is no zero state to fall
+* into. The first point, where the core carries less than 0.1 nA, needs gmin
+* stepping, and in a few mismatch samples the transient fallback (failure 37). The regulated point is where the taps
 * of the core meet (the op-amp would hold them there); the release point is
 * where the start-up's hold node S falls through VDD/2 and MK lets go. ITEST,
 * forced as on the tester, carries the loop current at code 32, so its two
 * readings give the release as a share of the regulated current. The output
-* hold of the distribution mirror is tied off: with VG forced, the triode
-* detector asserts HOLD at the low end of the sweep, where ITEST must still read.
+* hold of the distribution mirror is tied off: with VG forced low, the triode
+* detector would assert HOLD, and ITEST must read at every point.
 vdd vdd 0 {vdd}
 xbg   vdd 0 vg amp hold bandgap
 xtrim vdd 0 vg TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 iref trim_array
@@ -40,9 +41,10 @@ vvg vg 0 dc {vdd-0.1}
 * up to 0.04 lower at 1.32 V: S has some hysteresis. The start-up releases as
 * the loop current rises, so the sweep runs that way.
 * The DC sweep ends 40 mV past the regulated point, where the core carries
-* about a fifth more than its regulated current. Run on to 0.8 V below VDD,
-* it reached two to seven times that current, and there single points fell
-* back to a transient operating point in 3 of 12 CI runs (failure 37). A
+* about 1.7 times its regulated current (tt, -20 C, 1.32 V). Run on to 0.8 V
+* below VDD, it reached four to eight times that current, and there single
+* points fell back to a transient operating point in 3 of 12 CI runs
+* (failure 37). A
 * ramp of VG in time, 1 mV/us down to 0.65 V below VDD, finds the regulated
 * point first, within a few mV: the taps follow VG within a microsecond.
 .control

@@ -629,9 +629,9 @@ three release runs that fell back in its CI run (tt, -20 C, 1.32 V;
 fast_hot, -20 C, 1.08 V; slow_cold, 100 C, 1.32 V), the same sweep ended at
 0.05 V steps converged directly through the release and the regulated
 point; the point that fell back lay 0.55 to 0.70 V below VDD, where the core
-carries two to seven times its regulated current. No node steps there
+carries four to eight times its regulated current. No node steps there
 between neighbouring points (the second difference of every node over a
-1 mV step stays below 0.1 mV), but Newton from the point before met singular
+1 mV step stays within 0.11 mV), but Newton from the point before met singular
 matrices at nodes inside the core's rppd chains, and the resistor model
 warned that a terminal voltage exceeded its vmax. Tried: stepping gmin in 100
 fixed steps (gminsteps=100) removed those three and gave two fallbacks at

@@ -24,7 +24,7 @@ test current. One production trim at 27 C and 1.20 V holds every output within
 ## Results
 
 The figures below come from the two sign-off runs that .ci/run made on a clean
-clone of commit cda8b3c with an empty HOME, over the corners tt (1.20 V,
+clone of commit 6d58413 with an empty HOME, over the corners tt (1.20 V,
 27 C), slow_cold (ss, wcs passives, 1.08 V, -20 C) and fast_hot (ff, bcs
 passives, 1.32 V, 100 C). Where a row has mismatch samples, 30 fixed seeds were
 run. The source column says what was simulated: E+S is the extracted drawn
@@ -37,10 +37,10 @@ The sign-off runs and their wall times on 8 cores are listed below.
 
 | Configuration | Kind | Last line | Wall time |
 |---|---|---|---|
-| signoff/bandgap.toml | analog: DRC, LVS, extraction, core loop, layout fault | SIGNOFF PASS | 20 s |
-| signoff/bidtrim.toml | models: every row of the macro, two circuit faults | SIGNOFF PASS | 1,362 s |
+| signoff/bandgap.toml | analog: DRC, LVS, extraction, core loop, layout fault | SIGNOFF PASS | 24 s |
+| signoff/bidtrim.toml | models: every row of the macro, two circuit faults | SIGNOFF PASS | 1,537 s |
 
-All of .ci/run took 23 min 35 s, with the project cloned beside ../shared, so
+All of .ci/run took 26 min 38 s, with the project cloned beside ../shared, so
 the lock of the specification's limits was compared as well (LOCK PASS in both
 configurations). The rows of signoff/bidtrim.toml and the one
 row of signoff/bandgap.toml are given below.
@@ -76,12 +76,12 @@ row of signoff/bandgap.toml are given below.
 DRC, LVS and extraction of the drawn core passed in the same run, and the
 three planted faults were caught: q2_emitter_open failed LVS, startup_stuck
 failed startup_regulated, and r3_short failed model_tempco. signoff noted
-that the release and vg_sweep benches (three of twelve runs each, at the
-start-up's release) and the start-up bench (the first point of its reference
-sweep at slow_cold, -20 C and 1.32 V, before the point that it keeps)
+that the vg_sweep bench (three of twelve runs, past the fold of the triode
+detector's hysteresis or in the core's deep overload, design failure 37)
 reached an operating point only through ngspice's transient fallback; the
-release and vg_sweep benches print how many as fallback_points (design
-failures 32 and 34), and the item stays open in signoff/pending. The
+bench prints how many as fallback_points, and the item stays open in
+signoff/pending. The release and start-up benches no longer fall back in CI.
+Commits after 6d58413 change comments and documents only. The
 datasheet is doc/datasheet.rst.
 
 ## Blocks
