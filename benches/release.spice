@@ -3,11 +3,12 @@
 * The loop is broken at VG, which a source sweeps from near off (VDD - 0.1 V)
 * down through the regulated point, so that there is no zero state to fall
 * into. The first point, where the core carries less than 0.1 nA, needs gmin
-* stepping, and in a few mismatch samples the transient fallback (failure 37). The regulated point is where the taps
-* of the core meet (the op-amp would hold them there); the release point is
-* where the start-up's hold node S falls through VDD/2 and MK lets go. ITEST,
-* forced as on the tester, carries the loop current at code 32, so its two
-* readings give the release as a share of the regulated current. The output
+* stepping, and in a few mismatch samples the transient fallback (failure
+* 37). The regulated point is where the taps of the core meet (the op-amp
+* would hold them there); the release point is where the start-up's hold node
+* S falls through VDD/2 and MK lets go. ITEST, forced as on the tester,
+* carries the loop current at code 32, so its two readings give the release
+* as a share of the regulated current. The output
 * hold of the distribution mirror is tied off: with VG forced low, the triode
 * detector would assert HOLD, and ITEST must read at every point.
 vdd vdd 0 {vdd}
@@ -44,22 +45,23 @@ vvg vg 0 dc {vdd-0.1}
 * about 1.7 times its regulated current (tt, -20 C, 1.32 V). Run on to 0.8 V
 * below VDD, it reached four to eight times that current, and there single
 * points fell back to a transient operating point in 3 of 12 CI runs
-* (failure 37). A
-* ramp of VG in time, 1 mV/us down to 0.65 V below VDD, finds the regulated
-* point first, within a few mV: the taps follow VG within a microsecond.
+* (failure 37). A ramp of VG in time, 1 mV/us down to 0.65 V below VDD,
+* finds the regulated point first, within a few mV: the taps follow VG within
+* a microsecond.
 .control
 let probe_stop = 1u + (top - probe_end)/1k
 alter @vvg[pwl] = [ 0 $&top 1u $&top $&probe_stop $&probe_end ]
 tran 1u $&probe_stop 0 2u
 let taps = v(xbg.vb_tap) - v(xbg.va_tap)
 meas tran probe_vg find v(vg) when taps=0 cross=last
-let bottom = probe_vg - 0.04
-echo "release_sweep_end 0 $&bottom"
-set bottom = $&bottom
-* The circuit is read again, so that the DC sweep starts from nothing and not
+* The sweep's end is kept as a variable, which outlives the reset below: the
+* circuit is read again, so that the DC sweep starts from nothing and not
 * from the end of the ramp, where the core is far past regulation.
+let sweep_end = probe_vg - 0.04
+set sweep_end = $&sweep_end
+echo "release_sweep_end 0 $sweep_end"
 reset
-dc vvg $&top $bottom -1m
+dc vvg $&top $sweep_end -1m
 let taps = v(xbg.vb_tap) - v(xbg.va_tap)
 let itest = i(vforce)*1e6
 let half = v(vdd)/2

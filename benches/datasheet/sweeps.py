@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from macro import BenchError, bench, production_trim, run  # noqa: E402
 
+from bidtrim.figures import FigureError, read_points  # noqa: E402
+
 SUPPLIES = (1.08, 1.20, 1.32)
 TEMPERATURE_ENDS = (-20, 100)
 SUPPLY_ENDS = (1.00, 1.32)
@@ -24,12 +26,6 @@ def netlist(env, code):
     for bit in range(6):
         lines.append(f"rtrim{bit} {'vdd' if code >> bit & 1 else '0'} TRIM{bit} 1k")
     return lines
-
-
-def hint_temp(supply):
-    """The temperature that the hints of lanes.spice stand for at a supply, as
-    its hint_temp says."""
-    return 100 if supply > 1.25 else (-20 if supply < 1.15 else 27)
 
 
 def sweep_lines(start, stop, step, table, what):
@@ -71,40 +67,40 @@ def main(env):
     corner_temp = float(env["SIGNOFF_TEMP"])
     code = production_trim(env).code
 
-    # Each supply's temperature sweeps start where the hints of lanes.spice
-    # stand for that supply and walk outward, so each step follows the
-    # solution of the last one. The supply is set as the parameter vdd and the
-    # circuit read again, so that the hints follow it too: started at 27 C
+    # Each supply's temperature sweeps start at hint_temp of lanes.spice, where
+    # its hints stand for that supply, and walk outward, so each step follows
+    # the solution of the last one (at an end of the range one of the two is a
+    # single point). The supply is set as the parameter vdd and the circuit
+    # read again, so that the hints and hint_temp follow it: started at 27 C
     # with the hints of another supply, the operating point at fast_hot failed
     # and so did its transient fallback (failure 35).
     lines = netlist(env, code) + [".control", "set wr_singlescale", "option numdgt=7"]
     for supply in SUPPLIES:
         tag = round(supply * 100)
-        start = hint_temp(supply)
-        lines += [f"alterparam vdd={supply}", "reset"]
-        if start > TEMPERATURE_ENDS[0]:
-            lines += sweep_lines(start, TEMPERATURE_ENDS[0], -1, f"cold_v{tag}.txt", "temp")
-        if start < TEMPERATURE_ENDS[1]:
-            lines += sweep_lines(start, TEMPERATURE_ENDS[1], 1, f"hot_v{tag}.txt", "temp")
+        lines += [f"alterparam vdd={supply}", "reset", f'echo "sweep_start {tag} $&hint_temp"']
+        lines += sweep_lines("$&hint_temp", TEMPERATURE_ENDS[0], -1, f"cold_v{tag}.txt", "temp")
+        lines += sweep_lines("$&hint_temp", TEMPERATURE_ENDS[1], 1, f"hot_v{tag}.txt", "temp")
     # the supply sweeps start at the corner's own supply and temperature
     lines += [f"alterparam vdd={corner_vdd}", "reset"]
     lines += sweep_lines(corner_vdd, SUPPLY_ENDS[0], -0.01, "supply_low.txt", "vdd")
     lines += sweep_lines(corner_vdd, SUPPLY_ENDS[1], 0.01, "supply_high.txt", "vdd")
     lines += [".endc", ".end"]
-    run(folder, "sweeps", "\n".join(lines) + "\n")
+    log = run(folder, "sweeps", "\n".join(lines) + "\n")
+    try:
+        starts = read_points(log, "sweep_start")
+    except FigureError as error:
+        raise BenchError(f"sweeps: {error}") from None
 
-    # one table each, sorted on the swept value
+    # one table each, sorted on the swept value; the start is in both
     rows = []
     for supply in SUPPLIES:
         tag = round(supply * 100)
-        start = hint_temp(supply)
-        parts = []
-        if start > TEMPERATURE_ENDS[0]:
-            parts += read_table(folder, f"cold_v{tag}.txt", start, TEMPERATURE_ENDS[0])
-        if start < TEMPERATURE_ENDS[1]:
-            hot = read_table(folder, f"hot_v{tag}.txt", start, TEMPERATURE_ENDS[1])
-            parts += hot[1:] if parts else hot
-        rows += [[row[0], supply] + row[1:] for row in sorted(parts)]
+        if tag not in starts:
+            raise BenchError(f"sweeps: no start temperature printed for {supply} V")
+        start = starts[tag]
+        cold = read_table(folder, f"cold_v{tag}.txt", start, TEMPERATURE_ENDS[0])
+        hot = read_table(folder, f"hot_v{tag}.txt", start, TEMPERATURE_ENDS[1])
+        rows += [[row[0], supply] + row[1:] for row in sorted(cold[1:] + hot)]
     outputs = " ".join(f"out{index}" for index in range(LANES))
     write_table(folder, "temperature.txt", f"code {code}; temp_c vdd_v {outputs} (uA)", rows)
 
