@@ -391,7 +391,7 @@ CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/ru
       on a clean clone of commit 6d58413
 R2    record compliance_sweep, commit c7b05a9
 R4    record function_seeds, commit c7b05a9
-DS    ``make datasheet``, commit 82960cb, nominal, no mismatch
+DS    ``make datasheet``, commit 91aa8b6, nominal, no mismatch
 TR    ``make trim-report``, commit 8ec5615
 ===== =========================================================================
 

@@ -585,7 +585,10 @@ temperature sweeps at the hints' own temperature. Its fast_hot run at commit
 ec1f0c7 (signoff sim of the datasheet configuration, bench sweeps alone)
 converged at every point without gmin or source stepping, and make datasheet
 on commit 82960cb ran through at every corner; the curves
-of the datasheet now come from the revised core.
+of the datasheet now come from the revised core. At 7fdf38a the sweeps take
+their starting temperature from the lane deck's own hint_temp, which follows
+the supply when the circuit is read again, and make datasheet on commit
+91aa8b6 gave the same figures in every caption.
 
 36. Overshoot of one sample on a slow supply ramp
 -------------------------------------------------
