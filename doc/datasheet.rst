@@ -388,7 +388,7 @@ described in doc/records.rst.
 Run   Description
 ===== =========================================================================
 CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
-      on a clean clone of commit 6d58413
+      on a clean clone of commit f20b6fe
 R2    record compliance_sweep, commit c7b05a9
 R4    record function_seeds, commit c7b05a9
 DS    ``make datasheet``, commit 91aa8b6, nominal, no mismatch
