@@ -124,14 +124,45 @@ def compliance(log, folder):
 # Output hold on a slow supply ramp
 # ------------------------------------------------------------------
 
+# Supply ramp of hold_ramp.spice: the fall starts at the end of the first
+# plateau and the supply comes back after the dwell at 0.7 V.
+HOLD_FALL_S = 301e-6
+HOLD_RETURN_S = 801e-6
+
+
+def hold_edges(path):
+    """Supplies at HOLD's edges from the written supply and HOLD of hold_ramp.spice."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FigureError(f"{path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 4:
+        raise FigureError(f"{path}: expected columns time, VDD, time, HOLD")
+    time, vdd, hold = data[:, 0], data[:, 1], data[:, 3]
+    held = hold > vdd / 2
+    edges = np.flatnonzero(held[1:] != held[:-1]) + 1
+    first = [k for k in edges if time[k] < HOLD_FALL_S and not held[k]]
+    later = [k for k in edges if time[k] >= HOLD_FALL_S]
+    on_fall = [k for k in later if held[k] and time[k] < HOLD_RETURN_S]
+    off_return = [k for k in later if not held[k] and time[k] >= HOLD_RETURN_S]
+    if not first:
+        raise FigureError("HOLD never let go on the way up")
+    if not on_fall or not off_return:
+        raise FigureError("HOLD did not rise on the fall and let go on the return")
+    return {"release_v": float(vdd[first[-1]]), "fall_on_v": float(vdd[on_fall[0]]),
+            "return_off_v": float(vdd[off_return[-1]]), "fall_edges": float(len(later))}
+
+
 def hold_ramp(log, folder):
     figures.no_transient_op(log)
 
     def one(tag):
         return series(read_points(log, tag), 1, tag)[0]
 
-    return {"release_v": one("hold_release_supply"), "plateau_top_v": one("hold_plateau_top"),
-            "settled_ua": one("hold_settled")}
+    results = hold_edges(Path(folder) / "hold_ramp.txt")
+    results.update({"plateau_top_v": one("hold_plateau_top"), "settled_ua": one("hold_settled"),
+                    "returned_ua": one("hold_returned")})
+    return results
 
 
 BENCHES = {"startup": startup, "trim_codes": trim_codes, "compliance": compliance, "hold_ramp": hold_ramp}

@@ -540,20 +540,27 @@ def hold_seeds(arguments):
     corners = arguments.corners.split(",")
     runs = sample_runs(folder, "hold_ramp", corners, arguments.seeds)
     rows = [("corner", "samples", "highest release V", "mean release V", "highest plateau HOLD V",
-             "least settled uA")]
+             "least settled uA", "fall: HOLD on V", "return: release V", "most edges", "least returned uA")]
     failures = []
     samples = range(1, arguments.seeds + 1)
+    names = ["release_v", "plateau_top_v", "settled_ua", "fall_on_v", "return_off_v", "fall_edges",
+             "returned_ua"]
     for corner in corners:
         results = list(gather(runs, [(corner, None, sample) for sample in samples], "post.log",
-                              ["release_v", "plateau_top_v", "settled_ua"], failures).values())
+                              names, failures).values())
         cells = [corner, judged(results, arguments.seeds)]
         if not results:
-            rows.append(tuple(cells + ["-"] * 4))
+            rows.append(tuple(cells + ["-"] * 8))
             continue
-        release = [result["release_v"] for result in results]
-        rows.append(tuple(cells + [number(max(release)), number(float(np.mean(release))),
-                                   number(max(result["plateau_top_v"] for result in results)),
-                                   number(min(result["settled_ua"] for result in results))]))
+
+        def values(name):
+            return [result[name] for result in results]
+
+        rows.append(tuple(cells + [number(max(values("release_v"))), number(float(np.mean(values("release_v")))),
+                                   number(max(values("plateau_top_v"))), number(min(values("settled_ua"))),
+                                   f"{number(min(values('fall_on_v')))} to {number(max(values('fall_on_v')))}",
+                                   f"{number(min(values('return_off_v')))} to {number(max(values('return_off_v')))}",
+                                   str(int(max(values("fall_edges")))), number(min(values("returned_ua")))]))
     lines = header(arguments) + [f"samples  ngspice seeds 1 to {arguments.seeds}", ""]
     lines += table(rows)
     lines += failure_lines(failures, "Runs")

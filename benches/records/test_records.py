@@ -208,21 +208,55 @@ def test_startup_other_temperature_fails(monkeypatch):
 # Output hold on a slow ramp, release over seeds
 # ------------------------------------------------------------------
 
-HOLD_LOG = "hold_release_supply 0 0.853\nhold_release_time 0 1.6e-04\nhold_plateau_top 0 2e-07\nhold_settled 0 18.5\n"
+HOLD_LOG = "hold_plateau_top 0 2e-07\nhold_settled 0 18.5\nhold_returned 0 18.4\n"
 
 
-def test_hold_ramp_figures():
-    results = post.hold_ramp(HOLD_LOG, ".")
-    assert results == {"release_v": pytest.approx(0.853), "plateau_top_v": pytest.approx(2e-07),
-                       "settled_ua": pytest.approx(18.5)}
+def hold_file(folder, edges):
+    """Supply ramp of hold_ramp.spice with HOLD high between the given pairs of times (us)."""
+    time = np.arange(0.0, 1301.0, 1.0) * 1e-6
+    vdd = np.interp(time * 1e6, [0, 1, 201, 301, 701, 801, 1201, 1301], [0, 0, 1.08, 1.08, 0.7, 0.7, 1.08, 1.08])
+    held = np.zeros_like(time, dtype=bool)
+    for start, stop in edges:
+        held |= (time * 1e6 >= start) & (time * 1e6 < stop)
+    hold = np.where(held, vdd, 0.0)
+    np.savetxt(Path(folder) / "hold_ramp.txt", np.column_stack([time, vdd, time, hold]))
 
 
-@pytest.mark.parametrize("log", [HOLD_LOG.replace("hold_release_supply 0 0.853\n", ""),
-                                 HOLD_LOG.replace("0.853", "0.8x"),
-                                 HOLD_LOG + "Note: Transient op started\n"])
-def test_hold_ramp_refuses_a_bad_log(log):
+def test_hold_ramp_figures(tmp_path):
+    hold_file(tmp_path, [(20, 170), (500, 1000)])
+    results = post.hold_ramp(HOLD_LOG, tmp_path)
+    assert results["release_v"] == pytest.approx(0.913, abs=0.01)
+    assert results["fall_on_v"] == pytest.approx(0.891, abs=0.01)
+    assert results["return_off_v"] == pytest.approx(0.89, abs=0.01)
+    assert results["fall_edges"] == 2
+    assert results["plateau_top_v"] == pytest.approx(2e-07)
+    assert results["returned_ua"] == pytest.approx(18.4)
+
+
+def test_hold_ramp_counts_chatter(tmp_path):
+    hold_file(tmp_path, [(20, 170), (500, 520), (540, 560), (580, 1000)])
+    assert post.hold_ramp(HOLD_LOG, tmp_path)["fall_edges"] == 6
+
+
+@pytest.mark.parametrize("edges", [[(20, 170)], [(20, 1301)], [(0, 0), (500, 1000)]])
+def test_hold_ramp_refuses_missing_edges(tmp_path, edges):
+    hold_file(tmp_path, edges)
     with pytest.raises(FigureError):
-        post.hold_ramp(log, ".")
+        post.hold_ramp(HOLD_LOG, tmp_path)
+
+
+@pytest.mark.parametrize("log", [HOLD_LOG.replace("hold_settled 0 18.5\n", ""),
+                                 HOLD_LOG.replace("18.5", "18.x"),
+                                 HOLD_LOG + "Note: Transient op started\n"])
+def test_hold_ramp_refuses_a_bad_log(tmp_path, log):
+    hold_file(tmp_path, [(20, 170), (500, 1000)])
+    with pytest.raises(FigureError):
+        post.hold_ramp(log, tmp_path)
+
+
+def test_hold_ramp_refuses_a_missing_file(tmp_path):
+    with pytest.raises(FigureError):
+        post.hold_ramp(HOLD_LOG, tmp_path)
 
 
 def release_tree(folder, ratios, restoring, crossings):
@@ -263,3 +297,19 @@ def test_release_seeds_missing_run_fails(tmp_path, monkeypatch):
     release_tree(tmp_path, [0.70, 0.72], [20.0] * 2, [1] * 2)
     with pytest.raises(summary.RecordError):
         summary.release_seeds(release_arguments(tmp_path, 3))
+
+
+def test_hold_seeds_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(summary, "header", lambda arguments: [])
+    for sample, edges in enumerate([2, 2, 6], start=1):
+        run = tmp_path / "spec" / "hold_ramp" / f"slow_cold_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(
+            f"release_v = 0.9{sample}\nplateau_top_v = 1e-06\nsettled_ua = 18.{sample}\nfall_on_v = 0.91\n"
+            f"return_off_v = 0.9{sample}\nfall_edges = {edges}\nreturned_ua = 18.0\n")
+    arguments = type("Arguments", (), {"folder": str(tmp_path), "corners": "slow_cold", "seeds": 3})()
+    lines, complete = summary.hold_seeds(arguments)
+    row = next(line for line in lines if line.startswith("slow_cold"))
+    assert complete
+    assert "0.930" in row and "0.920" in row and "18.100" in row and "0.910 to 0.930" in row
+    assert row.split()[-2] == "6"
