@@ -622,7 +622,7 @@ N -900 -200 -900 -440 {}
 N -940 -170 -940 10 {}
 T {0.3/200: about 50 nA,
 so the release waits
-some 3 us} -890 -170 0 0 0.2 0.2 {}
+3 to 6 us} -890 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -960 40 0 0 {name=MHD_N
 model=sg13_lv_nmos
 spiceprefix=X
@@ -714,9 +714,10 @@ T {4/0.5: holds the input
 mirror off while HOLD_D
 is high} -250 0 0 0 0.2 0.2 {}
 T {HOLD asserts MN_HOLD within a few ns through MHD_N. The release waits
-while MHD_P charges CHD to the MHI trip point, some 3 us, so the core
-loop has settled before the outputs turn on, even where HOLD falls
-while a 10 us supply ramp is still rising.} -1120 360 0 0 0.2 0.2 {}
+while MHD_P charges CHD to the MHI trip point, 2.8 to 5.7 us over the
+corners and supplies on a 10 us ramp, so the core loop has settled
+before the outputs turn on, even where HOLD falls while the supply is
+still rising.} -1120 360 0 0 0.2 0.2 {}
 T {The lv NMOS output resistance is low even at L = 8 um, so the input mirror is cascoded. The cascode
 gates sit on IREF and the mirror gates one resistor drop lower. The drop is kept near 50 mV because the
 NMOS threshold falls to about 0.1 V at ff and 100 C, where a larger drop puts the reference cascode
