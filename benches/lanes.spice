@@ -42,4 +42,4 @@ xlane7 bias7 lane_vdd 0 cml_tail
 + v(xdut.xdist.pcascode)={0.522+1.300*(vdd-1.2)+0.51*(vdd-1.2)*(vdd-1.2)} v(xdut.xdist.hn2)={vdd} v(xdut.xdist.hold_d)=0
 + v(xdut.xbg.xamp_d1)={0.705+1.085*(vdd-1.2)-0.38*(vdd-1.2)*(vdd-1.2)} v(xdut.xbg.xamp_d2)={0.725+1.176*(vdd-1.2)-0.23*(vdd-1.2)*(vdd-1.2)}
 + v(xdut.xbg.tail)={0.389-0.011*(vdd-1.2)-0.46*(vdd-1.2)*(vdd-1.2)} v(xdut.xbg.nb)={0.220-0.453*(vdd-1.2)-0.16*(vdd-1.2)*(vdd-1.2)}
-+ v(xdut.xbg.xstart_t)=0
++ v(xdut.xbg.xstart_room)=1.0 v(xdut.xbg.xstart_t)=0
