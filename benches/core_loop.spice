@@ -37,8 +37,7 @@ iprobe 0       AMP_OUT  dc 0 ac 0
 + v(xbg.vq2)={0.603-0.810*(vdd-1.2)-1.51*(vdd-1.2)*(vdd-1.2)}
 + v(xbg.xstart_x)={0.658-0.713*(vdd-1.2)-1.34*(vdd-1.2)*(vdd-1.2)} v(xbg.xstart_s)=0.013
 + v(xbg.xamp_d1)={0.705+1.085*(vdd-1.2)-0.38*(vdd-1.2)*(vdd-1.2)} v(xbg.xamp_d2)={0.725+1.176*(vdd-1.2)-0.23*(vdd-1.2)*(vdd-1.2)}
-+ v(xbg.tail)={0.389-0.011*(vdd-1.2)-0.46*(vdd-1.2)*(vdd-1.2)} v(xbg.nb)={0.220-0.453*(vdd-1.2)-0.16*(vdd-1.2)*(vdd-1.2)}
-+ v(xbg.xstart_room)=1.0 v(xbg.xstart_t)=0
++ v(xbg.xamp_tail)={0.389-0.011*(vdd-1.2)-0.46*(vdd-1.2)*(vdd-1.2)} v(xbg.xamp_nb)={0.220-0.453*(vdd-1.2)-0.16*(vdd-1.2)*(vdd-1.2)}
 
 .control
 op

@@ -25,8 +25,7 @@ xlane7 bias7 lane_vdd 0 cml_tail
 
 * Normal operating state, a hint for the operating point only. Without the
 * levels of the core, the start-up's replica leg and the mirror, some operating
-* points fall back to a transient one at cold and slow corners; without the
-* output hold's node T low (released), they did so at slow_cold (failure 40). The diode and
+* points fall back to a transient one at cold and slow corners. The diode and
 * bias levels move with the corner's supply, which stands for its temperature
 * here: the corners pair 1.08 V with -20 C and 1.32 V with 100 C. Inner nets of
 * the drawn core carry their extracted names. hint_temp is the temperature that
@@ -41,5 +40,4 @@ xlane7 bias7 lane_vdd 0 cml_tail
 + v(xdut.xdist.ngate)={0.364-0.314*(vdd-1.2)-0.11*(vdd-1.2)*(vdd-1.2)} v(xdut.xdist.pgate)={0.686+1.502*(vdd-1.2)+0.68*(vdd-1.2)*(vdd-1.2)}
 + v(xdut.xdist.pcascode)={0.522+1.300*(vdd-1.2)+0.51*(vdd-1.2)*(vdd-1.2)} v(xdut.xdist.hn2)={vdd} v(xdut.xdist.hold_d)=0
 + v(xdut.xbg.xamp_d1)={0.705+1.085*(vdd-1.2)-0.38*(vdd-1.2)*(vdd-1.2)} v(xdut.xbg.xamp_d2)={0.725+1.176*(vdd-1.2)-0.23*(vdd-1.2)*(vdd-1.2)}
-+ v(xdut.xbg.tail)={0.389-0.011*(vdd-1.2)-0.46*(vdd-1.2)*(vdd-1.2)} v(xdut.xbg.nb)={0.220-0.453*(vdd-1.2)-0.16*(vdd-1.2)*(vdd-1.2)}
-+ v(xdut.xbg.xstart_room)=1.0 v(xdut.xbg.xstart_t)=0
++ v(xdut.xbg.xamp_tail)={0.389-0.011*(vdd-1.2)-0.46*(vdd-1.2)*(vdd-1.2)} v(xdut.xbg.xamp_nb)={0.220-0.453*(vdd-1.2)-0.16*(vdd-1.2)*(vdd-1.2)}

@@ -16,8 +16,8 @@ end
 let offset = (v(xdut.xbg.vb_tap) - v(xdut.xbg.va_tap))*1000
 echo "output_offset 0 $&offset"
 * smaller drain-source voltage of the op-amp pair, over 4 UT
-let vds1 = v(xdut.xbg.xamp_d1) - v(xdut.xbg.tail)
-let vds2 = v(xdut.xbg.xamp_d2) - v(xdut.xbg.tail)
+let vds1 = v(xdut.xbg.xamp_d1) - v(xdut.xbg.xamp_tail)
+let vds2 = v(xdut.xbg.xamp_d2) - v(xdut.xbg.xamp_tail)
 let vdsmin = vds1
 if vds2 < vds1
   let vdsmin = vds2

@@ -32,7 +32,7 @@ vvg vg 0 {vdd-0.05}
 .csparam top = {vdd-0.05}
 
 .control
-dc vvg $&top 0.1 -3m
+dc vvg $&top 0.1 -2m
 let drive = v(amp) - v(vg)
 let itest = i(vforce)*1e6
 let taps = v(xbg.vb_tap) - v(xbg.va_tap)

@@ -607,7 +607,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -960 -200 0 0 {name=MHD_P
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
-l=200u
+l=100u
 ng=1
 m=1
 as=0.102p
@@ -620,9 +620,9 @@ N -940 -230 -940 -440 {}
 N -940 -200 -900 -200 {}
 N -900 -200 -900 -440 {}
 N -940 -170 -940 10 {}
-T {0.3/200: about 50 nA,
+T {0.3/100: about 0.1 uA,
 so the release waits
-3 to 6 us} -890 -170 0 0 0.2 0.2 {}
+some 1.6 us} -890 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -960 40 0 0 {name=MHD_N
 model=sg13_lv_nmos
 spiceprefix=X
@@ -714,10 +714,9 @@ T {4/0.5: holds the input
 mirror off while HOLD_D
 is high} -250 0 0 0 0.2 0.2 {}
 T {HOLD asserts MN_HOLD within a few ns through MHD_N. The release waits
-while MHD_P charges CHD to the MHI trip point, 2.8 to 5.7 us over the
-corners and supplies on a 10 us ramp, so the core loop has settled
-before the outputs turn on, even where HOLD falls while the supply is
-still rising.} -1120 360 0 0 0.2 0.2 {}
+while MHD_P charges CHD to the MHI trip point, 1.1 to 2.5 us over the
+corners, supply and temperature, so the core loop has settled before
+the outputs turn on.} -1120 360 0 0 0.2 0.2 {}
 T {The lv NMOS output resistance is low even at L = 8 um, so the input mirror is cascoded. The cascode
 gates sit on IREF and the mirror gates one resistor drop lower. The drop is kept near 50 mV because the
 NMOS threshold falls to about 0.1 V at ff and 100 C, where a larger drop puts the reference cascode

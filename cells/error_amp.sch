@@ -12,8 +12,6 @@ C {ipin.sym} -300 -200 0 0 {name=p4 lab=INN}
 C {opin.sym} 1440 -100 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -300 -160 0 0 {name=p6 lab=PULL_N}
 C {ipin.sym} -300 -120 0 0 {name=p7 lab=HOLD}
-C {opin.sym} 1440 -60 0 0 {name=p8 lab=TAIL}
-C {opin.sym} 1440 -20 0 0 {name=p9 lab=NB}
 N -320 -440 1320 -440 {}
 N -320 160 1320 160 {}
 T {Bias} -200 -540 0 0 0.3 0.3 {}

@@ -31,9 +31,3 @@ T {PULL_N} -55 14.0 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=HOLD dir=in}
 L 4 -80 40.0 -60 40.0 {}
 T {HOLD} -55 34.0 0 0 0.2 0.2 {}
-B 5 77.5 -2.5 82.5 2.5 {name=TAIL dir=out}
-L 4 80 0.0 60 0.0 {}
-T {TAIL} 55 -6.0 0 1 0.2 0.2 {}
-B 5 77.5 37.5 82.5 42.5 {name=NB dir=out}
-L 4 80 40.0 60 40.0 {}
-T {NB} 55 34.0 0 1 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {startup.sch   bandgap start-up with replica release, triode and headroom hold} -160 -480 0 0 0.4 0.4 {}
+T {startup.sch   bandgap start-up with replica release and triode hold} -160 -480 0 0 0.4 0.4 {}
 C {iopin.sym} -160 -340 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -160 260 0 1 {name=p2 lab=VSS}
 C {iopin.sym} 1000 -180 0 0 {name=p3 lab=VG}
@@ -415,116 +415,3 @@ p1 leaves saturation. When p1 enters triode, or VG falls far below its
 regulated level, MT outruns the reference that MTS and MTS2 sink from T,
 and HOLD rises. MTSW then drops MTS2, so T trips at four times the
 reference and releases at one.} 1120 320 0 0 0.2 0.2 {}
-N 2200 -340 2940 -340 {}
-N 2200 260 2740 260 {}
-T {Headroom hold} 2400 -420 0 0 0.3 0.3 {}
-C {ipin.sym} 2400 -240 0 0 {name=p7 lab=TAIL}
-N 2400 -240 2460 -240 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -240 0 0 {name=MR
-model=sg13_lv_pmos
-spiceprefix=X
-w=2.25u
-l=40u
-ng=1
-m=1
-as=0.765p
-ad=0.765p
-ps=5.18u
-pd=5.18u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 2500 -270 2500 -340 {}
-N 2500 -240 2540 -240 {}
-N 2540 -240 2540 -340 {}
-N 2500 -210 2500 30 {}
-T {one finger of the op-amp's
-load M3, its gate on the
-pair's tail} 2310 -190 0 0 0.2 0.2 {}
-N 2500 -100 2860 -100 {}
-C {lab_wire.sym} 2600 -100 0 0 {name=l18 lab=ROOM}
-C {ipin.sym} 2400 60 0 0 {name=p8 lab=NB}
-N 2400 60 2460 60 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 60 0 0 {name=MRA
-model=sg13_lv_nmos
-spiceprefix=X
-w=2u
-l=24u
-ng=1
-m=1
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 2500 90 2500 260 {}
-N 2500 60 2540 60 {}
-N 2540 60 2540 260 {}
-T {2/24 on the op-amp
-bias: trips a pair
-Vds near 4 UT} 2310 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -60 0 0 {name=MRS
-model=sg13_lv_nmos
-spiceprefix=X
-w=1u
-l=1u
-ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2640 -60 0 0 {name=l19 lab=HOLD}
-N 2640 -60 2660 -60 {}
-N 2700 -100 2700 -90 {}
-N 2700 -60 2740 -60 {}
-N 2740 -60 2740 60 {}
-N 2700 -30 2700 30 {}
-C {lab_wire.sym} 2700 0 0 0 {name=l20 lab=ROOMB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 60 0 0 {name=MRB
-model=sg13_lv_nmos
-spiceprefix=X
-w=2u
-l=20u
-ng=1
-m=1
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2640 60 0 0 {name=l21 lab=NB}
-N 2640 60 2660 60 {}
-N 2700 90 2700 260 {}
-N 2700 60 2740 60 {}
-N 2740 60 2740 260 {}
-T {2/20 more while
-HOLD is high} 2760 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -240 0 0 {name=MTH
-model=sg13_lv_pmos
-spiceprefix=X
-w=1u
-l=0.5u
-ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 2860 -240 2860 -100 {}
-N 2900 -270 2900 -340 {}
-N 2900 -240 2940 -240 {}
-N 2940 -240 2940 -340 {}
-N 2900 -210 2900 -160 {}
-C {lab_pin.sym} 2900 -160 0 1 {name=l22 lab=T}
-T {pulls T up, so
-HOLD, while ROOM
-is low} 2920 -200 0 0 0.2 0.2 {}
-T {MR copies one finger of the op-amp's load, with the pair's tail as its
-gate, so it conducts as the load's source-gate voltage once the pair has
-drain-source voltage to spare. MRA sinks the op-amp's bias from ROOM: ROOM
-rises when the pair has about 4 UT, 90 to 130 mV over the corners. While
-ROOM is low MTH holds T high, so HOLD stays asserted until the first stage
-can amplify. MRS adds MRB while HOLD is high, so the release needs more
-headroom than the return: the step of the tail when the hold lets go is
-about 20 mV.} 2400 320 0 0 0.2 0.2 {}

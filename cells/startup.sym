@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {startup.sym   bandgap start-up with replica release, triode and headroom hold} -60 -90.0 0 0 0.2 0.2 {}
+T {startup.sym   bandgap start-up with replica release and triode hold} -60 -90.0 0 0 0.2 0.2 {}
 B 4 -60 -60.0 60 60.0 {}
 T {@symname} -40 -75.0 0 0 0.25 0.25 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=VDD dir=inout}
@@ -28,9 +28,3 @@ T {PULL_N} 55 14.0 0 1 0.2 0.2 {}
 B 5 77.5 37.5 82.5 42.5 {name=HOLD dir=out}
 L 4 80 40.0 60 40.0 {}
 T {HOLD} 55 34.0 0 1 0.2 0.2 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=TAIL dir=in}
-L 4 -80 -20.0 -60 -20.0 {}
-T {TAIL} -55 -26.0 0 0 0.2 0.2 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=NB dir=in}
-L 4 -80 0.0 -60 0.0 {}
-T {NB} -55 -6.0 0 0 0.2 0.2 {}

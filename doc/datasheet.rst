@@ -22,9 +22,8 @@ the rising rppd resistance cancels in the output current. A start-up circuit
 holds the loop out of its zero state until a replica of the R1 leg conducts,
 and lets go at 0.71 to 0.73 of the regulated current at -20 C (start-up
 release in section 5). A triode detector holds the outputs off while the
-branch PMOS are in triode or VG lies far below its regulated level, and a
-headroom comparator keeps that hold until the op-amp's input pair has room to
-amplify, so that the outputs come up without overshooting on a supply ramp. A 6-bit
+branch PMOS are in triode or VG lies far below its regulated level, so that
+the outputs come up without overshooting on a supply ramp. A 6-bit
 binary-weighted PMOS trim array copies the branch current into the reference
 current IREF, and a cascoded PMOS distribution mirror turns IREF into the
 outputs.

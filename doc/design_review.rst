@@ -284,10 +284,8 @@ and what this revision did about it.
      - major
      - A triode detector (MT, VA against VG) holds the distribution
        mirror's input off and joins D1 to OUT while p1 is in triode, the
-       start-up joins them while it pulls (failure 29), and a headroom
-       comparator keeps the hold until the op-amp's pair has about 4 UT
-       across it (failure 40). The mirror lets go 3 to 6 us after the hold
-       falls.
+       start-up joins them while it pulls, and the mirror lets go about 2 us
+       after the hold falls (failure 29).
      - startup_overshoot; the 1 us, 1 ms and brown-out runs of the recorded
        target startup_seeds
    * - 24
@@ -295,12 +293,10 @@ and what this revision did about it.
        the operating point.
      - major
      - Eighteen hints, fitted to the regulated state of the extracted core
-       (failure 31), and a nineteenth on the output hold's node T
-       (failure 40); the loop-broken VG sweep shows one state. The release
-       bench ends its sweep 40 mV past the regulated point, but its first
-       point, with the core off, falls back at two of the twelve corner
-       points; the VG sweep falls back at three, at one point each (failures
-       32, 37 and 40). The start-up
+       (failure 31); the loop-broken VG sweep shows one state. The release
+       bench ends its sweep 40 mV past the regulated point and no longer
+       falls back; the VG sweep still does, past the triode detector's fold
+       and in the core's deep overload (failures 32 and 37). The start-up
        bench's reference sweep no longer falls back (failures 34 and 37).
      - single_state (vg_sweep bench); fallback_points of the release and
        vg_sweep benches; the open item in signoff/pending

@@ -455,9 +455,9 @@ stage's level, MT lets go, the loop pulls VG down again into triode, and MT
 asserts (design-time 1.5 ms ramps of the schematic). The hysteresis of MT's
 sink (one unit against four) does not cover the step of VA - VG that the
 join makes. This happens below the operating range of 1.08 V and ends when
-the supply comes back. The headroom hold of failure 40 holds T high from about
-0.92 V down, above the level where this begins; the record hold_seeds now
-runs a slow fall and return.
+the supply comes back; it stays open. The headroom hold of failure 40 held
+T high from about 0.92 V down in a design-time run, but was not kept. The
+record hold_seeds now runs a slow fall and return.
 
 31. Operating points of the redesigned macro
 --------------------------------------------
@@ -622,8 +622,8 @@ drain-source voltage, or the load M3 and M4), not in MT. A fix would hold the
 outputs, and keep D1 joined to OUT, until the supply leaves the first stage
 room to amplify, for example until VDD - VA_TAP exceeds a replica of M3's
 source-gate voltage and the pair's saturation voltage with margin; it is a
-change of the start-up cell and of the drawn core. It was made as failure 40
-describes.
+change of the start-up cell and of the drawn core. Failure 40 made it and
+did not keep it. The item stands in signoff/pending (slow_ramp_overshoot).
 
 37. Where the loop-broken sweeps fell back
 ------------------------------------------
@@ -716,72 +716,87 @@ mended: hints for the corner's own process at the reading's supply and
 temperature, or a reading reached from the corner's regulated point by a
 sweep, would be the next things to try.
 
-40. An output hold that waits for the first stage's headroom
-------------------------------------------------------------
+40. An output hold that waits for the first stage's headroom, not kept
+----------------------------------------------------------------------
 
-Failure 36 found the cause of the slow-ramp overshoot: the output hold let go
-at 0.75 V, where the op-amp's pair had about 10 mV across drain and source.
-The start-up cell now holds HOLD until the first stage can amplify. MR, one
-finger of the load M3 (2.25/40), has the pair's tail as its gate, so that it
-conducts like the load once the pair has drain-source voltage to spare. MRA
-(2/24) sinks the op-amp's bias from its drain, ROOM. While ROOM is low, MTH
-holds T high, and so HOLD. MRS adds MRB (2/20) to the sink while HOLD is high,
-so that the release needs more headroom than the return. All of it is gate
-drive and a copy of the bias: nothing loads the pair, the outputs or the core.
+This was the first recorded attempt at the mend that failure 36 proposes.
+It brought the overshoot down at design time. Its operating points failed
+in the clean-clone CI, so the core stays as it was at commit 241869a. The
+attempt is on the branch headroom-hold-try (commit ad5a2ec).
+
+The start-up cell held HOLD until the first stage could amplify:
+
+* MR, one finger of the load M3 (2.25/40), had the pair's tail as its gate,
+  so that it conducts like the load once the pair has drain-source voltage
+  to spare.
+* MRA (2/24) sank the op-amp's bias from MR's drain, ROOM.
+* While ROOM was low, MTH held T high, and so HOLD.
+* MRS added MRB (2/20) to the sink while HOLD was high, so that the release
+  needed more headroom than the return.
+
+The tail and the bias became ports of the op-amp and the start-up. The drawn
+core had the five devices in row 1, right of the bias, with ROOM and ROOMB on
+short Metal4 spines left of VB's line; LVS and DRC passed. The distribution
+mirror's delay device MHD_P went from 0.3/100 to 0.3/200.
 
 Design-time runs put the extra devices into the extracted netlist of commit
-241869a, behind the other devices so that the mismatch draws of the core were
-kept. The 1 ms ramp of seed 29, at tt, 100 C and 1.08 V, went from 1.56 to
-1.008 times its regulated current. At slow_cold, -20 C, the same seed went
-from 1.47 to 1.03. HOLD let go at 0.954 to 0.980 V, with 72 to 115 mV across
-the pair, at tt, slow_cold and fast_hot and at both temperature ends. The
-following were simulated and not kept:
+241869a, after the other devices of the core so that the core's mismatch
+draws were kept. The 1 ms ramp of seed 29 at tt, 100 C and 1.08 V went from
+1.56 to 1.008 times its regulated current. At slow_cold and -20 C, the same
+seed went from 1.47 to 1.03. HOLD let go at 0.954 to 0.980 V, with 72 to
+115 mV across the pair, at tt, slow_cold and fast_hot, at both temperature
+ends. On a slow fall of the supply to 0.7 V and back (400 us each way,
+slow_cold, -20 C, seed 29), HOLD rose once, at 0.917 V, and fell once, at
+0.980 V, on the way back. The following were simulated on the way:
 
-* no hysteresis (one sink, 2/8): HOLD toggled six times on the 1 ms ramp at
-  slow_cold, -20 C, because the tail steps up some 20 mV when the join of D1
-  to OUT opens
-* a held sink of 2/8 with 2/4 more while held: the regulated solution at
-  1.08 V was the held one (0.07 uA on the lanes), so the sinks were made
-  smaller
-* a single sink of 1/4: it tripped at 63 mV of pair headroom, against
-  105 mV for 2/8 at the same W/L, so no narrow device sets the trip
+* No hysteresis (one sink, 2/8): HOLD toggled six times on the 1 ms ramp at
+  slow_cold, -20 C. The tail steps up some 20 mV when the join of D1 to OUT
+  opens.
+* A held sink of 2/8, with 2/4 more while held: the regulated solution at
+  1.08 V was the held one (0.07 uA on the lanes).
+* A single sink of 1/4: it tripped at 63 mV of pair headroom, against 105 mV
+  for 2/8 at the same W/L.
+* The mirror's delay left as it was: on the 10 us ramp at 1.32 V, HOLD now
+  fell late in the ramp, at 1.11 to 1.21 V, with VG still 50 mV short of the
+  ramp. Peaks reached 1.4 to 1.94 (seed 29, twelve corner points).
+  - With 0.3/200 the mirror let go 2.8 to 5.7 us after HOLD fell, and the
+    peaks stayed at 1.11 or less.
+  - With 0.3/300 fast_hot at 100 C was still 0.64% low 20 us after the ramp.
 
-On the 10 us ramp at 1.32 V the hold now lets go late, at 1.11 to 1.21 V.
-When the distribution mirror let go about 2 us later, the loop was still
-catching VG up with the ramp: 50 mV short at fast_hot, -20 C, with peaks of
-1.4 to 1.94 (seed 29, twelve corner points). MHD_P, the mirror's delay
-device, went from 0.3/100 to 0.3/200, so the mirror waits about twice as
-long. The peaks came down to 1.11 at most, with errors of 0.22% at most
-20 us after the ramp. 0.3/300 left fast_hot at 100 C still rising 20 us after
-the ramp (0.64%), and was not kept.
+What failed is numerical. The comparator is a latch with positive feedback.
+From a start with ROOM low, Newton had to flip it to find the released state.
+Runs of the project's benches on the built core:
 
-On a slow fall of the supply to 0.7 V and back, over 400 us each way, at
-slow_cold and -20 C, HOLD rose once, at 0.917 V, and fell once, at 0.980 V,
-on the way back (design-time run of seed 29). While ROOM is low, MTH holds T
-high whatever MT does, so the toggling of failure 30 does not start.
+* No hint on the new nodes: the start-up bench's reference sweep at
+  slow_cold began at -19 C with a transient operating point at 12.5 uA. Its
+  point at -20 C came out near zero. The core loop bench fell back at
+  slow_cold too.
+* ROOM hinted at the deck's supply (clean-clone CI of commit b23c5ff, rc 1,
+  32 min): the line bench at fast_hot failed. Its sweep starts at 1.08 V
+  with the hints of 1.32 V, so ROOM was hinted above VDD. The trimmed
+  bench's reading at 1.32 V at slow_cold stopped in a failed transient
+  fallback.
+* The comparator's node T hinted low (clean-clone CI of commit 4ad9908,
+  rc 1): the function bench's power-up at fast_hot stopped with a time step
+  too small at 9 us, where HOLD falls. That run starts from zero, not from
+  hints. One trim sample at tt fell back. The model bench's temperature
+  sweep at slow_cold ran out of its 20 minutes.
+* ROOM hinted at 1.0 V and T low (commit ad5a2ec): a run of the function,
+  trimmed, line, start-up, outputs and trim benches at the three corners
+  passed. The model bench's temperature sweep at slow_cold had not ended
+  after 18 minutes, and was stopped.
 
-The drawn core has the five devices in row 1, right of the bias, with ROOM
-and ROOMB on short Metal4 spines left of VB's line. LVS and DRC pass.
+The loop-broken sweeps were also fragile:
 
-Three bench changes came with it. First, the hold's comparator node T has a
-node hint (low, the hold let go) in the lane, loop and core loop decks.
-Without it, the operating point at slow_cold at -19 C, where the start-up
-bench's reference sweep begins, fell back to a transient one, at 12.5 uA on a
-lane. The sweep's point at -20 C then came out near zero, so the start-up
-bench read an error of 1e7 percent. The core loop bench fell back at slow_cold
-too. A hint of ROOM at the deck's supply mended those, but in the clean-clone
-CI of commit b23c5ff the line bench at fast_hot (its sweep starts at 1.08 V
-with the hints of 1.32 V, so ROOM was hinted above VDD) and the trimmed
-bench's reading at 1.32 V at slow_cold stopped in a failed transient
-fallback. With T hinted instead, neither falls back, nor do the start-up bench
-at slow_cold and fast_hot or the core loop bench at the three corners. The
-decks now have nineteen hints, one more than before. Second, the VG sweep
-stopped at VG = 0.77 V at slow_cold, -20 C and 1.32 V: the transient fallback
-failed there with a time step too small. Steps of 2.5 mV ran through, but the
-run at fast_hot, -20 C and 1.08 V took 14 minutes. With steps of 3 mV every
-run of the twelve corner points takes 90 s or less, and three of them fall
-back at one point each, as before. Third, the release bench's first point,
-VDD - 0.1 V with the core off, falls back at tt and at fast_hot at -20 C and
-1.32 V (one and three points). Its figures are read far from that point and
-came out as before (failure 37). Starting the sweep at VDD - 0.11, 0.12 or
-0.15 V moved the fallbacks between those two points without removing them.
+* The VG sweep stopped at VG = 0.77 V at slow_cold, -20 C and 1.32 V. The
+  transient fallback there failed with a time step too small.
+* Steps of 2.5 mV ran through, but one run took 14 minutes.
+* Steps of 3 mV ran every point in 90 s or less, with one fallback in 3 of
+  12 runs.
+* The release bench's first point, VDD - 0.1 V with the core off, fell back
+  at tt and at fast_hot at -20 C and 1.32 V. Starting at VDD - 0.11, 0.12 or
+  0.15 V moved the fallbacks between those points.
+
+A comparator without a regenerative loop of its own is the next thing to
+try, for example one whose hysteresis comes from the triode detector's
+existing sink switch alone.

@@ -414,47 +414,13 @@ proc track_y {set net} {
     error "no track set $set"
 }
 
-# Nets of the headroom hold that stay beside their devices: each has a
-# Metal4 spine at the x given, reached on Metal3 at the terminal's height
-set spines   [dict create ROOM 201.5 ROOMB 200.5]
-set spine_ys [dict create]
-
-# Nets that a row below takes to the track of a set above it
-set reach_up [dict create HOLD mid]
-
-# A terminal whose way to its spine passes its own device's other pads
-# first steps off its row on Metal3, by the height given in ::jog.
-set jog [dict create]
-
-proc to_spine {net x y from along} {
-    set spine [dict get $::spines $net]
-    rise $x $y $from 3 $along
-    if {[dict exists $::jog $net]} {
-        set y2 [expr {$y + [dict get $::jog $net]}]
-        vwire metal3 $x [expr {min($y, $y2) - 0.15}] [expr {max($y, $y2) + 0.15}] 0.3
-        set y $y2
-    }
-    hwire metal3 $x $spine $y 0.3
-    pad metal3 $spine $y h
-    cut 3 $spine $y
-    pad metal4 $spine $y v
-    dict lappend ::spine_ys $net $y
-}
-
 # Terminal to its net's track in the set that serves its row
 proc join {net x y {from 2} {along v}} {
-    if {[dict exists $::spines $net]} {
-        to_spine $net $x $y $from $along
-        return
-    }
     set found ""
     foreach {name base low high nets} $::track_sets {
-        if {$y >= $low && $y < $high} { set found $name; set served $nets }
+        if {$y >= $low && $y < $high} { set found $name }
     }
     if {$found eq ""} { error "no track set serves y = $y" }
-    if {[lsearch -exact $served $net] < 0 && [dict exists $::reach_up $net]} {
-        set found [dict get $::reach_up $net]
-    }
     set track [track_y $found $net]
     set layer [expr {$y < $track ? 4 : 3}]
     dict lappend ::reach [list $found $net] $x
@@ -624,20 +590,6 @@ for {set k 0} {$k < 4} {incr k} {
 }
 mos sg13_lv_nmos     164.0 109.1                       2 4 1   TAIL NB VSS VSS
 
-# Headroom hold, right of the bias: sinks MRA and MRB with the switch MRS,
-# the hold's pull-up MTH, and above them MR, one finger of the load M3,
-# clear of the bias rows' lines and of INP's line at 172 um. ROOM and ROOMB
-# run on their spines left of VB's line at 203 um; MRS takes HOLD up to the
-# middle set, and its ROOM side steps below the row on Metal3 to pass its
-# ROOMB pad.
-mos sg13_lv_nmos 187.5 109.1 2    24  1  VSS    NB     ROOM   VSS
-mos sg13_lv_nmos 189.0 113.2 2    20  1  VSS    NB     ROOMB  VSS
-set jog [dict create ROOM -1.0]
-mos sg13_lv_nmos 195.0 117.0 1    1   1  ROOM   HOLD   ROOMB  VSS
-set jog [dict create]
-mos sg13_lv_pmos 183.0 121.5 1    0.5 1  T      ROOM   VDD    VDD
-mos sg13_lv_pmos 191.0 127.5 2.25 40  1  ROOM   TAIL   VDD    VDD
-
 # ------------------------------------------------------------------
 # Row 2: start-up NMOS, input pair, MSN, RR
 # ------------------------------------------------------------------
@@ -733,12 +685,6 @@ foreach {x bus} [list 210.0 $bus_vdd 17.0 $bus_vg] {
     cut 3 $x $bus
     pad metal3 $x $bus v
     cut 2 $x $bus
-}
-
-# spines of the headroom hold's local nets
-dict for {net ys} $spine_ys {
-    set ys [lsort -real $ys]
-    vwire metal4 [dict get $spines $net] [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.3
 }
 
 # Links that reach set low keep clear of MT's lines at 8.0 and 18.4 um.

@@ -21,8 +21,8 @@ LEAVES = ["banba_core", "error_amp", "startup", "trim_array", "dist_mirror"]
 
 PORTS = {
     "banba_core":  "VDD VSS VG VA VB VA_TAP VB_TAP VQ2",
-    "error_amp":   "VDD VSS INP INN OUT PULL_N HOLD TAIL NB",
-    "startup":     "VDD VSS VG VA PULL_N HOLD TAIL NB",
+    "error_amp":   "VDD VSS INP INN OUT PULL_N HOLD",
+    "startup":     "VDD VSS VG VA PULL_N HOLD",
     "trim_array":  "VDD VSS VG TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF",
     "dist_mirror": "VDD VSS IREF HOLD IOUT7 IOUT6 IOUT5 IOUT4 IOUT3 IOUT2 IOUT1 IOUT0 ITEST",
 }
@@ -54,11 +54,8 @@ DEVICES = {
         "sg13_lv_pmos 32u/10u ng=32":   1,
         "sg13_lv_pmos 1u/10u ng=1":     1,
         "sg13_lv_pmos 0.3u/2u ng=1":    1,
-        "sg13_lv_pmos 1u/0.5u ng=1":    2,
-        "sg13_lv_pmos 2.25u/40u ng=1":  1,
-        "sg13_lv_nmos 1u/1u ng=1":      2,
-        "sg13_lv_nmos 2u/24u ng=1":     1,
-        "sg13_lv_nmos 2u/20u ng=1":     1,
+        "sg13_lv_pmos 1u/0.5u ng=1":    1,
+        "sg13_lv_nmos 1u/1u ng=1":      1,
         "sg13_lv_nmos 0.5u/0.5u ng=1":  2,
         "sg13_lv_nmos 1u/4u ng=1":      2,
         "sg13_lv_nmos 3u/4u ng=3":      1,
@@ -100,7 +97,7 @@ DEVICES = {
         "sg13_lv_pmos 5u/0.5u ng=1":    1,
         "sg13_lv_pmos 32u/2u ng=8":     9,
         "sg13_lv_pmos 40u/0.5u ng=8":   9,
-        "sg13_lv_pmos 0.3u/200u ng=1":  1,
+        "sg13_lv_pmos 0.3u/100u ng=1":  1,
         "sg13_lv_pmos 1u/0.5u ng=1":    1,
         "cparasitic 50f":               10,
         "cap_cmim 12e-6/12e-6":         1,

@@ -92,7 +92,7 @@ The macro is built from five leaf cells and two hand-written levels above them.
 |---|---|---|
 | banba_core | xschem leaf | p1 and p2, Q1 (4 x npn13G2), Q2 (32 x npn13G2), R1, R2, R3 from one rppd unit |
 | error_amp | xschem leaf | two-stage Miller op-amp with an undegenerated weak-inversion NMOS pair, its own bias, and switches that join D1 to OUT while the start-up pulls or the core is in triode |
-| startup | xschem leaf | rppd replica of the R1 leg that holds VG low until its diode conducts, the triode detector that drives HOLD, and the headroom comparator (a copy of one op-amp load finger on the pair's tail) that keeps HOLD until the op-amp's pair can amplify |
+| startup | xschem leaf | rppd replica of the R1 leg that holds VG low until its diode conducts, and the triode detector that drives HOLD |
 | trim_array | xschem leaf | p3 and six binary-weighted PMOS bits with switches and inverters |
 | dist_mirror | xschem leaf | cascoded NMOS input mirror, nine cascoded PMOS outputs, and the output hold that keeps the input mirror off while HOLD is asserted |
 | bandgap | cells/bandgap.spice, layout/bandgap.tcl | banba_core, error_amp and startup; the drawn core |
@@ -127,8 +127,6 @@ amplifier's pair is a row A B B A with a dummy finger at each end, its loads
 are A B B A in stacked rows with end dummies, and the Miller capacitor is
 three plates. The triode detector MT sits in an n-well of its own, tied to
 VA, and the start-up's sixteen rppd replica units stand beside the start-up.
-The headroom comparator stands right of the op-amp's bias, its two local nets
-on short Metal4 spines.
 Magic leaves EXTBlock and the rhigh nSD out of its GDS, so
 layout/resistor_layers.py adds them. The drawn core is shown in
 doc/bandgap_layout.png (made by `make plot`).
