@@ -370,8 +370,10 @@ Fallback in the VG sweeps   one point of some VG sweeps needs ngspice's
                             transient fallback, past the triode detector's
                             fold or in the core's deep overload
 Hold chatter                HOLD toggles on a slow fall through about 0.8 V
+                            (24 of 27 samples of record hold_seeds)
 Slow ramp overshoot         one sample of 30 reaches 1.56 times its current on
-                            a 1 ms ramp at tt and 100 C, against 1.5
+                            a 1 ms ramp at tt and 100 C, against 1.5; a first
+                            mend was not kept (design failure 40)
 Trim deck at ff_wcs_hot_low codes need gmin stepping and some fall back
 Records on this revision    crossings stopped inside the trim runs at
                             ff_wcs_hot_low; 5 of 30 samples at slow_cold

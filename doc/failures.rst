@@ -759,6 +759,7 @@ slow_cold, -20 C, seed 29), HOLD rose once, at 0.917 V, and fell once, at
 * The mirror's delay left as it was: on the 10 us ramp at 1.32 V, HOLD now
   fell late in the ramp, at 1.11 to 1.21 V, with VG still 50 mV short of the
   ramp. Peaks reached 1.4 to 1.94 (seed 29, twelve corner points).
+
   - With 0.3/200 the mirror let go 2.8 to 5.7 us after HOLD fell, and the
     peaks stayed at 1.11 or less.
   - With 0.3/300 fast_hot at 100 C was still 0.64% low 20 us after the ramp.

@@ -621,27 +621,53 @@ bench was put back to its 1 Gohm load (design failure 32).
 -------------------------------------
 
 The hold_ramp deck raises the supply from 0 to the corner's 1.08 V over 200 us
-at slow_cold (-20 C) and holds it for 100 us, with the lanes loaded as in CI. The
-post script reads the supply at which HOLD falls through half the supply for
-the last time on the way up, the highest HOLD level on the plateau from 221 to
-301 us, and the settled lane current. It runs over 30 samples.
+at slow_cold (-20 C) and holds it for 100 us, with the lanes loaded as in CI.
+The supply then falls to 0.7 V over 400 us, stays for 100 us and comes back
+over 400 us. The post script reads, from the written supply and HOLD:
+
+* the supply at which HOLD falls through half the supply for the last time on
+  the way up
+* the highest HOLD level on the plateau from 221 to 301 us
+* the supply at which HOLD rises on the fall, and at which it falls for the
+  last time on the return
+* the number of HOLD's edges from the fall on, two where it does not chatter
+* the lane current at 301 us and at the end
+
+It runs over 30 samples.
 
 ======== ==============================================
-Command  ``make hold_seeds JOBS=1``
-Commit   b60a6bd
-Date     2026-12-26, 15:32 UTC
-Wall     12.9 min on 1 core, beside other runs
-Result   30 of 30 runs measured
+Command  ``make hold_seeds JOBS=8``
+Commit   23ea768
+Date     2026-12-27, 03:19 UTC
+Wall     6.7 min on 8 cores
+Result   27 of 30 runs measured; the target exits with an error
 ======== ==============================================
 
-========= ======= ================ ============= =================== ===============
-Corner    Samples Highest release  Mean release  Highest plateau     Least settled
-========= ======= ================ ============= =================== ===============
-slow_cold 30      0.844 V          0.835 V       0.000 V (1.5 uV)    18.03 uA
-========= ======= ================ ============= =================== ===============
+The figures at slow_cold over the 27 samples measured are given below.
 
-The hold lets go at 0.827 to 0.844 V in every sample, below the 1.05 V that
-the plan asks for at slow_cold and -20 C, and stays down on the plateau, so it
-never drops the outputs in regulation. A supply that falls slowly through
-about 0.8 V makes HOLD toggle (design failure 30); this record does not test
-a falling supply.
+============================== ================
+Figure                         Value
+============================== ================
+Release on the way up          0.827 to 0.844 V
+Mean release on the way up     0.836 V
+Highest HOLD on the plateau    0.000 V
+Least lane current at 301 us   18.03 uA
+HOLD rises on the fall at      0.772 to 0.844 V
+HOLD falls on the return at    0.817 to 0.834 V
+Most edges from the fall on    10
+Least lane current at the end  18.03 uA
+============================== ================
+
+On the way up the hold lets go at 0.827 to 0.844 V in every sample measured,
+below the 1.05 V that the plan asks for at slow_cold and -20 C, and stays down
+on the plateau, so it never drops the outputs in regulation. On the slow fall
+it chatters (design failure 30): 24 of the 27 samples have 4 to 10 edges (6 in
+eleven of them), and 3 have the clean two. Every sample comes back to its
+current, 18.03 uA or more. In samples 11, 12 and 29, ngspice stopped with a
+time step too small at 548 to 595 us, at a supply of 0.80 to 0.85 V on the
+fall, inside the chatter; they gave no figure. The item stays open in
+signoff/pending (hold_chatter).
+
+The rising ramp alone, on commit b60a6bd (2026-12-26, 15:32 UTC,
+``make hold_seeds JOBS=1``, 12.9 min), measured 30 of 30 samples with the same
+release levels: 0.827 to 0.844 V, mean 0.835 V.
