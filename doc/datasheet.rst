@@ -390,7 +390,7 @@ described in doc/records.rst.
 Run   Description
 ===== =========================================================================
 CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
-      on a clean clone of commit f20b6fe
+      on a clean clone of commit de8ab4b (the same figures as commit f20b6fe)
 R2    record compliance_sweep, commit c7b05a9
 R4    record function_seeds, commit c7b05a9
 DS    ``make datasheet``, commit 91aa8b6, nominal, no mismatch
