@@ -668,6 +668,11 @@ time step too small at 548 to 595 us, at a supply of 0.80 to 0.85 V on the
 fall, inside the chatter; they gave no figure. The item stays open in
 signoff/pending (hold_chatter).
 
+After this run the deck names the fall's and the return's start once and
+prints them for the post script, which had kept a copy of them. Samples 1 and 2
+run again with that deck (``signoff sim benches/records/records.toml hold_ramp
+--corner slow_cold --samples 2``) gave the same figures to every digit.
+
 The rising ramp alone, on commit b60a6bd (2026-12-26, 15:32 UTC,
 ``make hold_seeds JOBS=1``, 12.9 min), measured 30 of 30 samples with the same
 release levels: 0.827 to 0.844 V, mean 0.835 V.

@@ -8,18 +8,25 @@
 * rises on the fall and falls on the return, and the number of its edges from
 * the fall on, which is two where the hold does not chatter. The highest HOLD
 * level on the first plateau must stay low.
-vdd vdd 0 dc {vdd} pwl(0 0 1u 0 201u {vdd} 301u {vdd} 701u 0.7 801u 0.7 1201u {vdd})
+* The fall starts at hold_fall and the return at hold_return; the deck prints
+* both, so that the post script reads them rather than a copy.
+.param hold_fall=301u hold_return=801u
+vdd vdd 0 dc {vdd} pwl(0 0 1u 0 201u {vdd} {hold_fall} {vdd} {hold_fall+4e-4} 0.7 {hold_return} 0.7 {hold_return+4e-4} {vdd})
+.csparam fall_at = {hold_fall}
+.csparam return_at = {hold_return}
 .include ../lanes.spice
 .include ../code32.spice
 
 .control
 tran 100n 1301u uic
 wrdata hold_ramp.txt v(vdd) v(xdut.hold)
-meas tran plateau_top max v(xdut.hold) from=221u to=301u
-meas tran settled find i(vsense0) at=301u
+meas tran plateau_top max v(xdut.hold) from=221u to=$&fall_at
+meas tran settled find i(vsense0) at=$&fall_at
 meas tran returned find i(vsense0) at=1301u
 let settled_ua = settled*1e6
 let returned_ua = returned*1e6
+echo "hold_fall_start 0 $&fall_at"
+echo "hold_return_start 0 $&return_at"
 echo "hold_plateau_top 0 $&plateau_top"
 echo "hold_settled 0 $&settled_ua"
 echo "hold_returned 0 $&returned_ua"

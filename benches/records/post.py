@@ -124,14 +124,9 @@ def compliance(log, folder):
 # Output hold on a slow supply ramp
 # ------------------------------------------------------------------
 
-# Supply ramp of hold_ramp.spice: the fall starts at the end of the first
-# plateau and the supply comes back after the dwell at 0.7 V.
-HOLD_FALL_S = 301e-6
-HOLD_RETURN_S = 801e-6
-
-
-def hold_edges(path):
-    """Supplies at HOLD's edges from the written supply and HOLD of hold_ramp.spice."""
+def hold_edges(path, fall_s, return_s):
+    """Supplies at HOLD's edges from the written supply and HOLD of hold_ramp.spice,
+    whose supply starts to fall at fall_s and to come back at return_s."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -141,10 +136,10 @@ def hold_edges(path):
     time, vdd, hold = data[:, 0], data[:, 1], data[:, 3]
     held = hold > vdd / 2
     edges = np.flatnonzero(held[1:] != held[:-1]) + 1
-    first = [k for k in edges if time[k] < HOLD_FALL_S and not held[k]]
-    later = [k for k in edges if time[k] >= HOLD_FALL_S]
-    on_fall = [k for k in later if held[k] and time[k] < HOLD_RETURN_S]
-    off_return = [k for k in later if not held[k] and time[k] >= HOLD_RETURN_S]
+    first = [k for k in edges if time[k] < fall_s and not held[k]]
+    later = [k for k in edges if time[k] >= fall_s]
+    on_fall = [k for k in later if held[k] and time[k] < return_s]
+    off_return = [k for k in later if not held[k] and time[k] >= return_s]
     if not first:
         raise FigureError("HOLD never let go on the way up")
     if not on_fall or not off_return:
@@ -159,7 +154,7 @@ def hold_ramp(log, folder):
     def one(tag):
         return series(read_points(log, tag), 1, tag)[0]
 
-    results = hold_edges(Path(folder) / "hold_ramp.txt")
+    results = hold_edges(Path(folder) / "hold_ramp.txt", one("hold_fall_start"), one("hold_return_start"))
     results.update({"plateau_top_v": one("hold_plateau_top"), "settled_ua": one("hold_settled"),
                     "returned_ua": one("hold_returned")})
     return results

@@ -208,7 +208,8 @@ def test_startup_other_temperature_fails(monkeypatch):
 # Output hold on a slow ramp, release over seeds
 # ------------------------------------------------------------------
 
-HOLD_LOG = "hold_plateau_top 0 2e-07\nhold_settled 0 18.5\nhold_returned 0 18.4\n"
+HOLD_LOG = ("hold_fall_start 0 3.01e-04\nhold_return_start 0 8.01e-04\nhold_plateau_top 0 2e-07\n"
+            "hold_settled 0 18.5\nhold_returned 0 18.4\n")
 
 
 def hold_file(folder, edges):
@@ -313,3 +314,10 @@ def test_hold_seeds_table(tmp_path, monkeypatch):
     assert complete
     assert "0.930" in row and "0.920" in row and "18.100" in row and "0.910 to 0.930" in row
     assert row.split()[-2] == "6"
+
+
+def test_hold_ramp_takes_the_deck_times(tmp_path):
+    hold_file(tmp_path, [(20, 170), (500, 1000)])
+    moved = HOLD_LOG.replace("hold_return_start 0 8.01e-04", "hold_return_start 0 1.1e-03")
+    with pytest.raises(FigureError):
+        post.hold_ramp(moved, tmp_path)
