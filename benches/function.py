@@ -12,10 +12,12 @@ END_US = 30
 def main(env):
     result = production_trim(env)
 
-    # power-up at the corner with that code
+    # Power-up at the corner with that code. The transient starts from the
+    # operating point of the dead supply, since a uic run would start from the
+    # lane deck's node hints (failure 41).
     supply = f"vdd vdd 0 pwl(0 0 {RAMP_US}u {{vdd}})"
     lines = [f"* power-up at code {result.code}"] + macro_netlist(env, supply=supply, code=result.code)
-    lines += [".control", f"tran 20n {END_US}u uic"]
+    lines += [".control", f"tran 20n {END_US}u"]
     for index in range(8):
         lines.append(f"meas tran out{index} avg i(vsense{index}) from={END_US - 1}u to={END_US}u")
         lines.append(f"let current = out{index}*1e6")

@@ -3,8 +3,12 @@
 * The regulated solution is found as startup_reference.spice says. From
 * 27 C at 1.32 V the first operating point had fallen back to a transient one
 * in some mismatch samples, and three of those sweeps ended 1.2 to 1.3% low at
-* 100 C. The transient then starts every node at zero at the run's
-* temperature and ramps the supply over 10 us from 1 us. The op-amp input
+* 100 C. The transient then starts from the operating point of the dead
+* supply at the run's temperature and ramps the supply over 10 us from 1 us.
+* It is not run with uic, because ngspice loads the lane deck's .nodeset
+* levels into the first solution of a uic transient, and the core's
+* capacitors would start charged to their regulated levels (failure 41).
+* The op-amp input
 * difference (mV) of the regulated solution is printed beside the one at the
 * end of the transient. Their distance cancels the offset of a mismatch
 * sample, but a start-up that never lets go shifts both alike. The output
@@ -22,7 +26,8 @@ vdd vdd 0 dc {vdd}
 .control
 let top = @vdd[dc]
 alter @vdd[pulse] = [ 0 $&top 1u 10u 10u 1 2 ]
-tran 20n 31u uic
+alter @vdd[dc] = 0
+tran 20n 31u
 foreach lane 0 1 2 3 4 5 6 7
   meas tran settled$lane find i(vsense$lane) at=31u
   let settled = settled$lane*1e6

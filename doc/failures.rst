@@ -779,8 +779,9 @@ Runs of the project's benches on the built core:
   fallback.
 * The comparator's node T hinted low (clean-clone CI of commit 4ad9908,
   rc 1): the function bench's power-up at fast_hot stopped with a time step
-  too small at 9 us, where HOLD falls. That run starts from zero, not from
-  hints. One trim sample at tt fell back. The model bench's temperature
+  too small at 9 us, where HOLD falls. That run solves no operating point
+  before its ramp, but its uic start took the hints as well (failure 41).
+  One trim sample at tt fell back. The model bench's temperature
   sweep at slow_cold ran out of its 20 minutes.
 * ROOM hinted at 1.0 V and T low (commit ad5a2ec): a run of the function,
   trimmed, line, start-up, outputs and trim benches at the three corners
@@ -801,3 +802,30 @@ The loop-broken sweeps were also fragile:
 A comparator without a regenerative loop of its own is the next thing to
 try, for example one whose hysteresis comes from the triode detector's
 existing sink switch alone.
+
+41. Power-up transients that started from the node hints
+--------------------------------------------------------
+
+The power-up benches ran their transients with uic and described them as
+starting with every node at zero. They did not: ngspice loads the .nodeset
+levels into the first solution of a uic transient, so the lane deck's hints
+charged the core's, the op-amp's and the mirror's nodes to their regulated
+levels on a dead supply. Before the ramp began, VG had fallen to -0.14 V and
+HOLD to -0.24 V. This concerned the start-up, powerup and function benches of
+CI, the datasheet's power-up curve and the records startup_seeds and
+hold_seeds, and it is also what failure 40 says of the function bench's
+power-up. At slow_cold, -20 C and 1.08 V, code 42, on a 1 us ramp (extracted
+core, design-time runs of the startup_1us deck with the code changed), the
+hinted start put the outputs within 0.6% of their final current 8 us after
+the ramp and within 0.1% 20 us after it. From a true zero start they carry
+58% of it 4 us after the ramp, 81% 14 us after it and 2.6% too much 20 us
+after it. An .ic of zero at the hinted
+nodes outranks the hints in the transient, but ngspice also takes it as the
+first guess of every DC analysis, and the start-up bench's reference sweep
+at slow_cold, -20 C and 1.08 V then fell back to a transient operating point
+and came out near zero. Every power-up now starts without uic, from the
+operating point of the dead supply, which the hints only seed: the source's
+DC value is 0 V during the transient. At the twelve start-up points of CI
+the rows still hold (design-time runs of the startup, powerup and function
+benches at the three corners, nominal). The records were not run again on
+the mended decks.

@@ -9,16 +9,17 @@
 * the fall on, which is two where the hold does not chatter. The highest HOLD
 * level on the first plateau must stay low.
 * The fall starts at hold_fall and the return at hold_return; the deck prints
-* both, so that the post script reads them rather than a copy.
+* both, so that the post script reads them rather than a copy. The transient
+* starts from the operating point of the dead supply (failure 41).
 .param hold_fall=301u hold_return=801u
-vdd vdd 0 dc {vdd} pwl(0 0 1u 0 201u {vdd} {hold_fall} {vdd} {hold_fall+4e-4} 0.7 {hold_return} 0.7 {hold_return+4e-4} {vdd})
+vdd vdd 0 dc 0 pwl(0 0 1u 0 201u {vdd} {hold_fall} {vdd} {hold_fall+4e-4} 0.7 {hold_return} 0.7 {hold_return+4e-4} {vdd})
 .csparam fall_at = {hold_fall}
 .csparam return_at = {hold_return}
 .include ../lanes.spice
 .include ../code32.spice
 
 .control
-tran 100n 1301u uic
+tran 100n 1301u
 wrdata hold_ramp.txt v(vdd) v(xdut.hold)
 meas tran plateau_top max v(xdut.hold) from=221u to=$&fall_at
 meas tran settled find i(vsense0) at=$&fall_at

@@ -8,7 +8,9 @@
 * also the instant judged. The source takes its waveform only before the
 * transient: where an operating point falls back to a transient one, ngspice
 * takes each source at its time-zero value, and a ramp from zero there gave
-* the solution of a dead supply (failure 34).
+* the solution of a dead supply (failure 34). The transient starts from the
+* operating point of the dead supply, not with uic, which would start it from
+* the lane deck's node hints (failure 41).
 * The regulated solution of this sample is found as ../startup_reference.spice
 * says. From 27 C at 1.32 V the first operating point had fallen back to a
 * transient one in some samples, and three of those sweeps ended 1.2 to 1.3%
@@ -26,7 +28,8 @@
 * A measure exactly at the last time point can fall outside the interval.
 let finish = stop + 10*step
 alter @vdd[pwl] = [ $&ramp ]
-tran $&step $&finish uic
+alter @vdd[dc] = 0
+tran $&step $&finish
 foreach lane 0 1 2 3 4 5 6 7
   meas tran settled$lane find i(vsense$lane) at=$&stop
   meas tran peak$lane max i(vsense$lane) from=$&watch to=$&stop
