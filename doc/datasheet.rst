@@ -23,10 +23,10 @@ holds the loop out of its zero state until a replica of the R1 leg conducts,
 and lets go at 0.71 to 0.73 of the regulated current at -20 C (start-up
 release in section 5). A triode detector holds the outputs off while the
 branch PMOS are in triode or VG lies far below its regulated level, so that
-the outputs come up without overshooting on a supply ramp. A 6-bit
-binary-weighted PMOS trim array copies the branch current into the reference
-current IREF, and a cascoded PMOS distribution mirror turns IREF into the
-outputs.
+the outputs come up with the limited overshoot that sections 5 and 7 give. A
+6-bit binary-weighted PMOS trim array copies the branch current into the
+reference current IREF, and a cascoded PMOS distribution mirror turns IREF
+into the outputs.
 
 The macro has no logic. The trim pins are static CMOS levels from the SoC's
 fuse or register bank, so there is no logic testbench, reset test or digital
@@ -342,18 +342,30 @@ diode-connected NMOS (W = 4 um, L = 1 um, two fingers) with 150 fF of route.
 
 The outputs come up with the supply. While the supply is too low for the
 branch PMOS to leave triode, the core's HOLD signal keeps the distribution
-mirror's input off, so no output carries current; the hold lets go at
-0.83 to 0.84 V at slow_cold and -20 C and near 0.75 V at tt and 100 C (a 200 us
-ramp over 30 samples, doc/records.rst section 10; ten samples of a 1 ms ramp,
-design failure 36), and
-the mirror's own delay adds about 2 us (about 4 us at 0.75 V), so that the
-loop has settled before the outputs come on. On the 10 us ramp of the
-sign-off benches the lane current stays within 1.5 times its final value
-(section 5), and it settles within 0.05% of its final value 20 us after the
-end of the ramp. Over 30 mismatch samples at tt (doc/records.rst, section 3)
-the 1 us and 1 ms ramps and a dip to 0.5 V peak at 1.40 times or less, but
-for one sample that reaches 1.56 times on the 1 ms ramp, because its hold
-lets go at 0.75 V before the op-amp's first stage can amplify (section 8).
+mirror's input off, so no output carries current. The hold lets go at 0.83 to
+0.84 V at slow_cold and -20 C (a 200 us ramp over 30 samples, run R10) and
+near 0.75 V at tt and 100 C (ten samples of a 1 ms ramp, design failure 36),
+and the mirror's own delay adds about 2 us (about 4 us at 0.75 V). On the
+10 us ramp of the sign-off benches the lane current peaks at 1.40 times its
+final value or less (section 5) and settles within 0.03% of it 20 us after
+the end of the ramp. A 1 us ramp settles more slowly. At slow_cold, -20 C and
+1.08 V the outputs come on low, overshoot, and are still 2.7% above their
+final current 20 us after the ramp, where at tt they are within 0.37% and at
+fast_hot within 0.04% (code 32, no mismatch, run R11). Over 30 mismatch samples at tt (doc/records.rst,
+section 3) the 1 us and 1 ms ramps and a dip to 0.5 V peaked at 1.40 times or
+less, but for one sample that reached 1.56 times on the 1 ms ramp, because
+its hold lets go at 0.75 V before the op-amp's first stage can amplify
+(section 8). Those samples were started from the benches' node hints rather
+than from a dead supply (design failure 41) and have not been run again.
+
+In ngspice a plain operating point of the macro can end on a wrong state
+without an error. At slow_cold it fails direct Newton, gmin stepping and
+source stepping, and the transient fallback then ends away from the regulated
+state. A simulation of the macro therefore starts it from a supply ramp that
+begins at the operating point of the dead supply, or gives .nodeset hints of
+the regulated levels, as the lane deck of the benches does. A transient run
+with uic takes such hints as its first solution, so a ramp after hints is run
+without uic.
 
 ITEST is used only on the tester. In the application it is left open.
 
@@ -370,7 +382,7 @@ Fallback in the VG sweeps   one point of some VG sweeps needs ngspice's
                             transient fallback, past the triode detector's
                             fold or in the core's deep overload
 Hold chatter                HOLD toggles on a slow fall through about 0.8 V
-                            (24 of 27 samples of record hold_seeds)
+                            (22 of 25 samples of record hold_seeds)
 Slow ramp overshoot         one sample of 30 reaches 1.56 times its current on
                             a 1 ms ramp at tt and 100 C, against 1.5; a first
                             mend was not kept (design failure 40)
@@ -378,6 +390,10 @@ Trim deck at ff_wcs_hot_low codes need gmin stepping and some fall back
 Records on this revision    crossings stopped inside the trim runs at
                             ff_wcs_hot_low; 5 of 30 samples at slow_cold
                             without a figure in the production trim record
+Records from the node hints the power-up records crossings, startup_seeds and
+                            function_seeds started their transients from the
+                            benches' node hints (design failure 41) and have
+                            not been run again
 =========================== ===================================================
 
 9. Runs
@@ -393,8 +409,11 @@ CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/ru
       on a clean clone of commit de8ab4b (the same figures as commit f20b6fe)
 R2    record compliance_sweep, commit c7b05a9
 R4    record function_seeds, commit c7b05a9
-DS    ``make datasheet``, commit 91aa8b6, nominal, no mismatch
+DS    ``make datasheet``, commit 6ac60b8, nominal, no mismatch
 TR    ``make trim-report``, commit 8ec5615
+R10   record hold_seeds, commit 6ac60b8
+R11   ``signoff sim`` of the record bench startup_1us at the sign-off corners,
+      commit 6ac60b8 (doc/records.rst section 11)
 ===== =========================================================================
 
 10. Curves
@@ -423,9 +442,9 @@ core.
 
 .. figure:: datasheet_powerup.png
 
-   Figure 4. Lane 0 during a 10 us supply ramp at tt, code 32 (E+S, run DS).
-   The peak reaches 1.16 to 1.36 times the final current, the most at -20 C
-   and 1.32 V.
+   Figure 4. Lane 0 during a 10 us supply ramp at tt, code 32, from the
+   operating point of the dead supply (E+S, run DS). The peak reaches 1.16 to
+   1.38 times the final current, the most at -20 C and 1.32 V.
 
 .. figure:: datasheet_loop.png
 

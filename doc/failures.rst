@@ -827,5 +827,9 @@ and came out near zero. Every power-up now starts without uic, from the
 operating point of the dead supply, which the hints only seed: the source's
 DC value is 0 V during the transient. At the twelve start-up points of CI
 the rows still hold (design-time runs of the startup, powerup and function
-benches at the three corners, nominal). The records were not run again on
-the mended decks.
+benches at the three corners, nominal). Of the records, hold_seeds was run
+again on the mended deck. The same point without hints and without a ramp, a
+plain operating point (design-time run, the deck is not kept), failed direct
+Newton, gmin and source stepping, and the transient fallback ended at
+20.08 uA against 19.94 uA with the core extracted, and at 14.67 uA, with VA
+24 mV above VB, with the core as schematic.

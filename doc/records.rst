@@ -633,17 +633,19 @@ over 400 us. The post script reads, from the written supply and HOLD:
 * the number of HOLD's edges from the fall on, two where it does not chatter
 * the lane current at 301 us and at the end
 
-It runs over 30 samples.
+It runs over 30 samples. The run on the mended deck, whose transient starts
+from the operating point of the dead supply (design failure 41), is listed
+below.
 
 ======== ==============================================
-Command  ``make hold_seeds JOBS=8``
-Commit   23ea768
-Date     2026-12-27, 03:19 UTC
-Wall     6.7 min on 8 cores
-Result   27 of 30 runs measured; the target exits with an error
+Command  ``make hold_seeds JOBS=5``
+Commit   6ac60b8
+Date     2026-12-27, 14:45 UTC
+Wall     18.9 min on 5 cores, beside other runs
+Result   25 of 30 runs measured; the target exits with an error
 ======== ==============================================
 
-The figures at slow_cold over the 27 samples measured are given below.
+The figures at slow_cold over the 25 samples measured are given below.
 
 ============================== ================
 Figure                         Value
@@ -661,18 +663,72 @@ Least lane current at the end  18.03 uA
 On the way up the hold lets go at 0.827 to 0.844 V in every sample measured,
 below the 1.05 V that the plan asks for at slow_cold and -20 C, and stays down
 on the plateau, so it never drops the outputs in regulation. On the slow fall
-it chatters (design failure 30): 24 of the 27 samples have 4 to 10 edges (6 in
-eleven of them), and 3 have the clean two. Every sample comes back to its
-current, 18.03 uA or more. In samples 11, 12 and 29, ngspice stopped with a
-time step too small at 548 to 595 us, at a supply of 0.80 to 0.85 V on the
-fall, inside the chatter; they gave no figure. The item stays open in
-signoff/pending (hold_chatter).
+it chatters (design failure 30): 22 of the 25 samples have 4 to 10 edges (6 in
+nine of them), and 3 have the clean two. Every sample comes back to its
+current, 18.03 uA or more. Five runs stopped in ngspice with a time step too
+small at an npn13G2 of the core and gave no figure: sample 7 at 156 us, on the
+way up at a supply of 0.83 V, where HOLD lets go, and samples 16, 22, 26 and
+29 at 548 to 598 us, at 0.80 to 0.85 V on the fall, inside the chatter. The
+item stays open in signoff/pending (hold_chatter).
 
-After this run the deck names the fall's and the return's start once and
-prints them for the post script, which had kept a copy of them. Samples 1 and 2
-run again with that deck (``signoff sim benches/records/records.toml hold_ramp
---corner slow_cold --samples 2``) gave the same figures to every digit.
+The same target on commit 23ea768 (2026-12-27, 03:19 UTC, ``make hold_seeds
+JOBS=8``, 6.7 min), whose transient started from the node hints, measured 27
+of 30 samples with the same figures to the digits of the table above. There,
+24 of the 27 had 4 to 10 edges, and samples 11, 12 and 29 stopped with a time
+step too small at 548 to 595 us on the fall.
+
+After the run on commit 23ea768 the deck named the fall's and the return's
+start once and printed them for the post script, which had kept a copy of
+them. Samples 1 and 2 run again with that deck (``signoff sim
+benches/records/records.toml hold_ramp --corner slow_cold --samples 2``) gave
+the same figures to every digit.
 
 The rising ramp alone, on commit b60a6bd (2026-12-26, 15:32 UTC,
 ``make hold_seeds JOBS=1``, 12.9 min), measured 30 of 30 samples with the same
 release levels: 0.827 to 0.844 V, mean 0.835 V.
+
+11. Power-up on a 1 us ramp at the sign-off corners
+---------------------------------------------------
+
+The startup_1us bench of section 3, with its transient started from the
+operating point of the dead supply (design failure 41), was run without
+mismatch at the three sign-off corners. Each point is judged against its own
+regulated solution, 20 us after the supply reaches its final value, at
+code 32.
+
+======== ==========================================================
+Command  ``signoff sim benches/records/records.toml -j 4 startup_1us
+         --corner tt,slow_cold,fast_hot --at temp=-20,100
+         --at vdd=1.08,1.32 --samples 0 --out build/records_startup_1us``
+Commit   6ac60b8
+Date     2026-12-27, 14:42 UTC
+Wall     1.6 min on 4 cores, beside one other run
+Result   12 points judged, none fell back
+======== ==========================================================
+
+The figures of each point are given below.
+
+========= ====== ====== ========= ========= ========= ======
+Corner    Temp   Supply Error     Settled   Regulated Peak
+========= ====== ====== ========= ========= ========= ======
+tt        -20 C  1.08 V 0.368%    20.21 uA  20.28 uA  1.05
+tt        -20 C  1.32 V 0.094%    20.28 uA  20.30 uA  1.05
+tt        100 C  1.08 V 0.215%    20.22 uA  20.27 uA  1.03
+tt        100 C  1.32 V 0.069%    20.31 uA  20.33 uA  1.12
+slow_cold -20 C  1.08 V 2.657%    18.99 uA  18.50 uA  1.04
+slow_cold -20 C  1.32 V 0.486%    18.62 uA  18.53 uA  1.04
+slow_cold 100 C  1.08 V 0.828%    18.69 uA  18.54 uA  1.03
+slow_cold 100 C  1.32 V 0.024%    18.60 uA  18.61 uA  1.07
+fast_hot  -20 C  1.08 V 0.036%    22.50 uA  22.49 uA  1.07
+fast_hot  -20 C  1.32 V 0.000%    22.50 uA  22.50 uA  1.07
+fast_hot  100 C  1.08 V 0.025%    22.43 uA  22.42 uA  1.05
+fast_hot  100 C  1.32 V 0.009%    22.48 uA  22.47 uA  1.07
+========= ====== ====== ========= ========= ========= ======
+
+At slow_cold, -20 C and 1.08 V the outputs are still 2.7% above their
+regulated current 20 us after the ramp. At tt they are 0.07 to 0.37% from it,
+where the 30 samples of section 3, which started from the node hints, read
+0.026% or less. No specification row is taken on a
+1 us ramp, and startup_settling, on the 10 us ramp, holds at every corner in
+CI. This run is not a make target, and the figures are read from its
+printed results.
