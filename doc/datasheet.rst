@@ -353,11 +353,11 @@ the end of the ramp. A 1 us ramp settles more slowly. At slow_cold, -20 C and
 1.08 V the outputs come on low, overshoot, and are still 2.7% above their
 final current 20 us after the ramp, where at tt they are within 0.37% and at
 fast_hot within 0.04% (code 32, no mismatch, run R11). Over 30 mismatch
-samples at tt (doc/records.rst, section 3) the 1 us and 1 ms ramps and a dip to 0.5 V peaked at 1.40 times or
-less, but for one sample that reached 1.56 times on the 1 ms ramp, because
-its hold lets go at 0.75 V before the op-amp's first stage can amplify
-(section 8). Those samples were started from the benches' node hints rather
-than from a dead supply (design failure 41) and have not been run again.
+samples at tt (doc/records.rst, section 3) the 1 us ramp settles within 0.38%
+20 us after it, and the 1 us and 1 ms ramps and a dip to 0.5 V peak at 1.40
+times or less, but for one sample that reaches 1.56 times on the 1 ms ramp,
+because its hold lets go at 0.75 V before the op-amp's first stage can
+amplify (section 8).
 
 In ngspice a plain operating point of the macro can end on a wrong state
 without an error. At slow_cold it fails direct Newton, gmin stepping and
@@ -391,7 +391,7 @@ Trim deck at ff_wcs_hot_low codes need gmin stepping and some fall back
 Records on this revision    crossings stopped inside the trim runs at
                             ff_wcs_hot_low; 5 of 30 samples at slow_cold
                             without a figure in the production trim record
-Records from the node hints the power-up records crossings, startup_seeds and
+Records from the node hints the power-up records crossings and
                             function_seeds started their transients from the
                             benches' node hints (design failure 41) and have
                             not been run again

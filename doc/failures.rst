@@ -813,23 +813,27 @@ charged the core's, the op-amp's and the mirror's nodes to their regulated
 levels on a dead supply. Before the ramp began, VG had fallen to -0.14 V and
 HOLD to -0.24 V. This concerned the start-up, powerup and function benches of
 CI, the datasheet's power-up curve and the records startup_seeds and
-hold_seeds, and it is also what failure 40 says of the function bench's
-power-up. At slow_cold, -20 C and 1.08 V, code 42, on a 1 us ramp (extracted
-core, design-time runs of the startup_1us deck with the code changed), the
-hinted start put the outputs within 0.6% of their final current 8 us after
-the ramp and within 0.1% 20 us after it. From a true zero start they carry
-58% of it 4 us after the ramp, 81% 14 us after it and 2.6% too much 20 us
-after it. An .ic of zero at the hinted
-nodes outranks the hints in the transient, but ngspice also takes it as the
-first guess of every DC analysis, and the start-up bench's reference sweep
-at slow_cold, -20 C and 1.08 V then fell back to a transient operating point
-and came out near zero. Every power-up now starts without uic, from the
-operating point of the dead supply, which the hints only seed: the source's
-DC value is 0 V during the transient. At the twelve start-up points of CI
-the rows still hold (design-time runs of the startup, powerup and function
-benches at the three corners, nominal). Of the records, hold_seeds was run
-again on the mended deck. The same point without hints and without a ramp, a
-plain operating point (design-time run, the deck is not kept), failed direct
-Newton, gmin and source stepping, and the transient fallback ended at
-20.08 uA against 19.94 uA with the core extracted, and at 14.67 uA, with VA
-24 mV above VB, with the core as schematic.
+hold_seeds, and it is also what failure 40 says of the function bench's power-
+up. At slow_cold, -20 C and 1.08 V, code 42, on a 1 us ramp (extracted core,
+design-time runs of the startup_1us deck with the code changed), the hinted
+start put the outputs within 0.6% of their final current 8 us after the ramp
+and within 0.1% 20 us after it. From a true zero start they carry 58% of it 4
+us after the ramp, 81% 14 us after it and 2.6% too much 20 us after it. An .ic
+of zero at the hinted nodes outranks the hints in the transient, but ngspice
+also takes it as the first guess of every DC analysis, and the start-up
+bench's reference sweep at slow_cold, -20 C and 1.08 V then fell back to a
+transient operating point and came out near zero. Every power-up now starts
+without uic, from the operating point of the dead supply, which the hints only
+seed: the source's DC value is 0 V during the transient. At the twelve start-
+up points of CI the rows still hold (design-time runs of the startup, powerup
+and function benches at the three corners, nominal). The records startup_seeds
+and hold_seeds were run again on the mended decks (commit 6ac60b8). Over 30
+samples at tt the 1 us ramp now reads up to 0.38% 20 us after it, against
+0.026% from the hints, and the highest 10 us peak at slow_cold rose from 1.36
+to 1.44. Three runs, one of the hold ramp and two of startup_seeds, stopped
+with a time step too small at an npn13G2 of Q2 where HOLD lets go, which no
+run from the hints had done. The same point without hints and without a ramp,
+a plain operating point (design-time run, the deck is not kept), failed direct
+Newton, gmin and source stepping, and the transient fallback ended at 20.08 uA
+against 19.94 uA with the core extracted, and at 14.67 uA, with VA 24 mV above
+VB, with the core as schematic.

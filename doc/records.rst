@@ -19,7 +19,10 @@ function_seeds (section 4), trim_seeds (section 5), outputs_seeds (section
 6), the trim report (section 8), release_seeds (section 9), hold_seeds
 (section 10) and most of crossings (section 1), each naming its commit. Section 7
 and the parts of other sections that name an older commit come from the
-previous revision.
+previous revision. The power-up transients of sections 3, 10 and 11
+(commit 6ac60b8) start from the operating point of the dead supply. Those of
+sections 1 and 4 started from the node hints (design failure 41), and those
+records have not been run again.
 
 Mismatch samples use ngspice seeds 1 to 30 (sample N runs with
 ``.option seed=N``, the draw that signoff makes when no ``--seed`` is given).
@@ -214,78 +217,79 @@ The 10 us ramp runs at the three sign-off corners, and the 1 us ramp, the 1 ms
 ramp and the brown-out (1 us edges into and out of 0.5 V, held for 5 us after
 the macro has settled) at tt, each at -20 and 100 C, 1.08 and 1.32 V.
 
-The full run on the revised core is listed below.
+Each transient starts from the operating point of the dead supply (design
+failure 41). The full run on the revised core with these decks is listed
+below.
 
 ======== ==============================================
 Command  ``make startup_seeds JOBS=7``
-Commit   75713e6
-Date     2026-12-26, 15:20 UTC
-Wall     62.7 min on 7 cores, beside one other run
-Result   720 samples judged, 7 miss 1%
+Commit   6ac60b8
+Date     2026-12-27, 15:00 UTC
+Wall     94.8 min on 7 cores
+Result   718 of 720 runs judged, 0 miss 1%; the target
+         exits with an error for the 2 runs without a
+         figure
 ======== ==============================================
 
-The worst figures over the 30 samples of each event, corner, temperature and
+The worst figures over the samples of each event, corner, temperature and
 supply are given below.
 
 ======== ========= ====== ====== ========= ========= ====== =======
 Event    Corner    Temp   Supply Worst err Least     Peak   Miss 1%
 ======== ========= ====== ====== ========= ========= ====== =======
-10 us    tt        -20 C  1.08 V 0.004%    19.73 uA  1.21   0
-10 us    tt        -20 C  1.32 V 0.002%    19.75 uA  1.40   0
+10 us    tt        -20 C  1.08 V 0.005%    19.73 uA  1.21   0
+10 us    tt        -20 C  1.32 V 0.002%    19.75 uA  1.41   0
 10 us    tt        100 C  1.08 V 0.021%    19.63 uA  1.18   0
-10 us    tt        100 C  1.32 V 0.004%    19.70 uA  1.34   0
-10 us    slow_cold -20 C  1.08 V 0.023%    18.00 uA  1.18   0
-10 us    slow_cold -20 C  1.32 V 0.141%    18.02 uA  1.29   0
+10 us    tt        100 C  1.32 V 0.004%    19.70 uA  1.35   0
+10 us    slow_cold -20 C  1.08 V 0.024%    18.00 uA  1.18   0
+10 us    slow_cold -20 C  1.32 V 0.133%    18.02 uA  1.44   0
 10 us    slow_cold 100 C  1.08 V 0.057%    17.97 uA  1.15   0
-10 us    slow_cold 100 C  1.32 V 1.301%    18.03 uA  1.36   7
+10 us    slow_cold 100 C  1.32 V 0.264%    18.03 uA  1.36   0
 10 us    fast_hot  -20 C  1.08 V 0.001%    21.88 uA  1.17   0
 10 us    fast_hot  -20 C  1.32 V 0.001%    21.89 uA  1.32   0
 10 us    fast_hot  100 C  1.08 V 0.004%    21.72 uA  1.11   0
-10 us    fast_hot  100 C  1.32 V 0.005%    21.77 uA  1.18   0
-1 us     tt        -20 C  1.08 V 0.017%    19.74 uA  1.03   0
-1 us     tt        -20 C  1.32 V 0.001%    19.75 uA  1.01   0
-1 us     tt        100 C  1.08 V 0.026%    19.63 uA  1.01   0
-1 us     tt        100 C  1.32 V 0.003%    19.70 uA  1.03   0
-1 ms     tt        -20 C  1.08 V 0.003%    19.73 uA  1.46   0
+10 us    fast_hot  100 C  1.32 V 0.001%    21.77 uA  1.18   0
+1 us     tt        -20 C  1.08 V 0.379%    19.67 uA  1.05   0
+1 us     tt        -20 C  1.32 V 0.252%    19.70 uA  1.06   0
+1 us     tt        100 C  1.08 V 0.219%    19.59 uA  1.03   0
+1 us     tt        100 C  1.32 V 0.123%    19.68 uA  1.16   0
+1 ms     tt        -20 C  1.08 V 0.001%    19.73 uA  1.46   0
 1 ms     tt        -20 C  1.32 V 0.001%    19.75 uA  1.48   0
 1 ms     tt        100 C  1.08 V 0.001%    19.64 uA  1.56   0
 1 ms     tt        100 C  1.32 V 0.001%    19.70 uA  1.50   0
-brownout tt        -20 C  1.08 V 0.012%    19.73 uA  1.29   0
+brownout tt        -20 C  1.08 V 0.013%    19.73 uA  1.29   0
 brownout tt        -20 C  1.32 V 0.002%    19.75 uA  1.36   0
 brownout tt        100 C  1.08 V 0.018%    19.63 uA  1.23   0
 brownout tt        100 C  1.32 V 0.012%    19.70 uA  1.36   0
 ======== ========= ====== ====== ========= ========= ====== =======
 
 No sample stayed in the zero state: the least settled current is 17.97 uA,
-above the 16 uA of startup_not_stuck. The 7 misses at slow_cold, 100 C and
-1.32 V are the bench's, not the macro's: in 13 of those 30 samples the
-regulated point was the first point of its sweep and came from ngspice's
-transient fallback, which had not settled, and the misses are among them
-(design failure 34). The bench now keeps a point solved after the first; the
-30 samples of that point, run again on the mended bench, are listed below.
-
-======== ==========================================================
-Command  ``signoff sim benches/records/records.toml -j 1 startup_10us
-         --corner slow_cold --at temp=100 --at vdd=1.32 --samples 30
-         --out build/records_startup_check``
-Commit   22fff8a
-Date     2026-12-26, 16:31 UTC
-Wall     20.0 min on 1 core, beside other runs
-Result   30 samples judged, 0 miss 1%
-======== ==========================================================
-
-In 8 of the 30 samples the first point of the sweep (99 C) fell back; the
-kept point at 100 C was solved from it in every sample. The worst error is
-0.25% (seed 15), the least settled current 18.03 uA and the highest peak
-1.35; seed 9 reads 0.01%. This run is not a make target: it repeats one
-point of startup_seeds with that target's configuration, and the summary
-script was not run on it (the figures above are read from its post logs).
+above the 16 uA of startup_not_stuck. Two runs stopped in ngspice with a time
+step too small at an npn13G2 of Q2 and gave no figure, each where HOLD lets
+go: seed 10 of the 10 us ramp at fast_hot, -20 C and 1.32 V, at 8.3 us and a
+supply of 0.96 V, and seed 22 of the 1 ms ramp at tt, 100 C and 1.32 V, at
+575 us and 0.76 V.
 
 The peaks stay within the 1.5 of startup_overshoot on the 10 us and 1 us
-ramps and through the dip to 0.5 V (1.40 at most). On the 1 ms ramp at 100 C
-one sample, seed 29, reaches 1.56 at 1.08 V and 1.502 at 1.32 V, at a supply
-of about 0.79 V on the way up; the next highest sample at 1.08 V reaches 1.40.
+ramps and through the dip to 0.5 V (1.44 at most, at slow_cold, -20 C and
+1.32 V). On the 1 ms ramp at 100 C one sample, seed 29, reaches 1.562 at
+1.08 V and 1.502 at 1.32 V; the next highest sample at 1.08 V reaches 1.40.
 It stands open in signoff/pending (slow_ramp_overshoot).
+
+The same target on commit 75713e6 (2026-12-26, 15:20 UTC, 62.7 min on
+7 cores), whose transients started from the node hints, judged all 720 runs.
+Its 1 us ramp read 0.026% or less, against 0.12 to 0.38% from the dead
+supply, and its highest 10 us peak at slow_cold was 1.36. Its 1 ms ramp, with
+seed 29 at 1.56 and 1.502, and its dip gave the same least currents and peaks
+as above. Seven samples at slow_cold, 100 C and 1.32 V missed 1% there. These
+misses were the bench's, not the macro's: in 13 of those 30 samples the
+regulated point was the first point of its sweep and came from ngspice's
+transient fallback, which had not settled (design failure 34). The bench now
+keeps a point solved after the first. Those 30 samples, run again on the
+bench so mended (``signoff sim benches/records/records.toml -j 1
+startup_10us --corner slow_cold --at temp=100 --at vdd=1.32 --samples 30
+--out build/records_startup_check``, commit 22fff8a, 20.0 min on 1 core),
+all settled within 1%, the worst at 0.25% (seed 15).
 
 On the previous core (commit cf2a6d5, 73.0 min) the same target settled every
 sample within 0.02% with peaks of up to 5.95 times the regulated current at
@@ -727,8 +731,7 @@ fast_hot  100 C  1.32 V 0.009%    22.48 uA  22.47 uA  1.07
 
 At slow_cold, -20 C and 1.08 V the outputs are still 2.7% above their
 regulated current 20 us after the ramp. At tt they are 0.07 to 0.37% from it,
-where the 30 samples of section 3, which started from the node hints, read
-0.026% or less. No specification row is taken on a
+and the 30 samples of section 3 at tt are within 0.38%. No specification row is taken on a
 1 us ramp, and startup_settling, on the 10 us ramp, holds at every corner in
 CI. This run is not a make target, and the figures are read from its
 printed results.
