@@ -207,7 +207,7 @@ column names the run that gave the figures (section 9).
      - as above
      - 1.08
      -
-     - 1.36
+     - 1.40
      -
      - E+S
      - CI
@@ -407,7 +407,7 @@ described in doc/records.rst.
 Run   Description
 ===== =========================================================================
 CI    ``signoff run`` of signoff/bidtrim.toml and signoff/bandgap.toml in .ci/run
-      on a clean clone of commit de8ab4b (the same figures as commit f20b6fe)
+      on a clean clone of commit d94918f
 R2    record compliance_sweep, commit c7b05a9
 R4    record function_seeds, commit c7b05a9
 DS    ``make datasheet``, commit 6ac60b8, nominal, no mismatch

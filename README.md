@@ -24,7 +24,7 @@ test current. One production trim at 27 C and 1.20 V holds every output within
 ## Results
 
 The figures below come from the two sign-off runs that .ci/run made on a clean
-clone of commit de8ab4b with an empty HOME, over the corners tt (1.20 V,
+clone of commit d94918f with an empty HOME, over the corners tt (1.20 V,
 27 C), slow_cold (ss, wcs passives, 1.08 V, -20 C) and fast_hot (ff, bcs
 passives, 1.32 V, 100 C). Where a row has mismatch samples, 30 fixed seeds were
 run. The source column says what was simulated: E+S is the extracted drawn
@@ -37,10 +37,10 @@ The sign-off runs and their wall times on 8 cores are listed below.
 
 | Configuration | Kind | Last line | Wall time |
 |---|---|---|---|
-| signoff/bandgap.toml | analog: DRC, LVS, extraction, core loop, layout fault | SIGNOFF PASS | 21 s |
-| signoff/bidtrim.toml | models: every row of the macro, two circuit faults | SIGNOFF PASS | 1,567 s |
+| signoff/bandgap.toml | analog: DRC, LVS, extraction, core loop, layout fault | SIGNOFF PASS | 22 s |
+| signoff/bidtrim.toml | models: every row of the macro, two circuit faults | SIGNOFF PASS | 1,737 s |
 
-All of .ci/run took 27 min 1 s, with the project cloned beside ../shared, so
+All of .ci/run took 29 min 58 s, with the project cloned beside ../shared, so
 the lock of the specification's limits was compared as well (LOCK PASS in both
 configurations). The rows of signoff/bidtrim.toml and the one
 row of signoff/bandgap.toml are given below.
@@ -65,7 +65,7 @@ row of signoff/bandgap.toml are given below.
 | output_noise (stretch) | at most 0.1% | 0.114 to 0.115% | E+S | missed |
 | untrimmed_spread (stretch) | at most 0.02 | 0.0156 at tt | E+S | met |
 | startup_regulated (project row) | at most 2 mV | 0.24 to 0.63 mV | E+S | met |
-| startup_overshoot (project row) | at most 1.5 | 1.08 to 1.36 | E+S | met |
+| startup_overshoot (project row) | at most 1.5 | 1.08 to 1.40 | E+S | met |
 | startup_release (project row) | at most 0.8 | 0.49 to 0.73 | E+S | met |
 | startup_release_cold (project row) | 0.62 to 0.8 at -20 C | 0.71 to 0.73 | E+S | met |
 | startup_restoring (project row) | at least 3.5 mV | 20.5 to 32.6 mV | E+S | met |
@@ -81,9 +81,11 @@ detector's hysteresis or in the core's deep overload, design failure 37)
 reached an operating point only through ngspice's transient fallback; the
 bench prints how many as fallback_points, and the item stays open in
 signoff/pending. The release and start-up benches no longer fall back in CI.
-The core and its benches at de8ab4b are those of commit f20b6fe, whose
-clean-clone run gave the same figures; a headroom hold tried in between was
-not kept (design failure 40). The datasheet is doc/datasheet.rst.
+The core at d94918f is that of commit f20b6fe (a headroom hold tried in
+between was not kept, design failure 40). Its power-up benches start from the
+operating point of the dead supply, where they had started from the lane
+deck's node hints (design failure 41), so the power-up peak rose from 1.36 to
+1.40. The datasheet is doc/datasheet.rst.
 
 ## Blocks
 
