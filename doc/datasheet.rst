@@ -343,10 +343,10 @@ diode-connected NMOS (W = 4 um, L = 1 um, two fingers) with 150 fF of route.
 The outputs come up with the supply. While the supply is too low for the
 branch PMOS to leave triode, the core's HOLD signal keeps the distribution
 mirror's input off, so no output carries current. The hold lets go at 0.83 to
-0.84 V at slow_cold and -20 C (a 200 us ramp, 25 of 30 samples measured,
-run R10) and
-near 0.75 V at tt and 100 C (ten samples of a 1 ms ramp, design failure 36),
-and the mirror's own delay adds about 2 us (about 4 us at 0.75 V). On the
+0.84 V at slow_cold and -20 C (a 200 us ramp, 25 of 30 samples measured, run
+R10) and near 0.75 V at tt and 100 C (ten samples of a 1 ms ramp, design
+failure 36), and the mirror's own delay adds about 2 us (about 4 us at
+0.75 V). On the
 10 us ramp of the sign-off benches the lane current peaks at 1.40 times its
 final value or less (section 5) and settles within 0.03% of it 20 us after
 the end of the ramp. A 1 us ramp settles more slowly. At slow_cold, -20 C and
