@@ -4,15 +4,12 @@
 * 27 C at 1.32 V the first operating point had fallen back to a transient one
 * in some mismatch samples, and three of those sweeps ended 1.2 to 1.3% low at
 * 100 C. The transient then starts from the operating point of the dead
-* supply at the run's temperature and ramps the supply over 10 us from 1 us.
-* It is not run with uic, because ngspice loads the lane deck's .nodeset
-* levels into the first solution of a uic transient, and the core's
-* capacitors would start charged to their regulated levels (failure 41).
-* The op-amp input
-* difference (mV) of the regulated solution is printed beside the one at the
-* end of the transient. Their distance cancels the offset of a mismatch
-* sample, but a start-up that never lets go shifts both alike. The output
-* hold (HOLD) is printed at its highest and at the end.
+* supply at the run's temperature, not with uic, which would start it from
+* the lane deck's node hints (failure 41), and ramps the supply over 10 us
+* from 1 us. The op-amp input difference (mV) of the regulated solution is
+* printed beside the one at the end of the transient. Their distance cancels
+* the offset of a mismatch sample, but a start-up that never lets go shifts
+* both alike. The output hold (HOLD) is printed at its highest and at the end.
 * The supply is a plain DC source through the sweep and is given its ramp
 * only before the transient: where an operating point falls back to a
 * transient one, ngspice takes each source at its time-zero value, and a ramp

@@ -731,7 +731,7 @@ fast_hot  100 C  1.32 V 0.009%    22.48 uA  22.47 uA  1.07
 
 At slow_cold, -20 C and 1.08 V the outputs are still 2.7% above their
 regulated current 20 us after the ramp. At tt they are 0.07 to 0.37% from it,
-and the 30 samples of section 3 at tt are within 0.38%. No specification row is taken on a
-1 us ramp, and startup_settling, on the 10 us ramp, holds at every corner in
-CI. This run is not a make target, and the figures are read from its
-printed results.
+and the 30 samples of section 3 at tt are within 0.38%. No specification
+row is taken on a 1 us ramp, and startup_settling, on the 10 us ramp, holds
+at every corner in CI. This run is not a make target, and the figures are
+read from its printed results.
