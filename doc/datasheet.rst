@@ -395,6 +395,13 @@ Records from the node hints the power-up records crossings and
                             function_seeds started their transients from the
                             benches' node hints (design failure 41) and have
                             not been run again
+Start-up stops at release   2 of 720 start-up record runs and one hold ramp
+                            stopped with a time step too small where HOLD
+                            lets go
+TC trim                     not built: the trim at a second temperature
+Lane-count option           not built: the 4- and 16-lane builds and enables
+Drawn trim and distribution not built: the trim array and the distribution
+                            mirror are delivered as schematics
 =========================== ===================================================
 
 9. Runs
